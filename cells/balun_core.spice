@@ -14,12 +14,12 @@ XM1 OUTN G OUTP VSS sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 
 * R1: drain load, 50 ohm (I*R1 = 0.25 V leaves OUTN at 1.55 V); the trim's resistor length
 * (4.5 um) so its head share matches R2's; w = 37.7 um (scripts/trim_widths.py)
 XR1 VDD OUTN VSS sky130_fd_pr__res_high_po w=37.745 l=4.5
-* R2M: the always-on branch of R2, 60 ohm (54 ohm resistor + 6 ohm switch, 10 % share as every
-* trim branch); with the 16 branches of the reset code R2 = 60/q**16 = 50.1 ohm
-XRM OUTP nm VSS sky130_fd_pr__res_high_po w=34.947 l=4.5
-* R2M's switch: gate at VDD, R_on = 767 ohm*um / 6 ohm = 128 um (26 fingers of 4.9 um)
-XMM nm VDD VSS VSS sky130_fd_pr__nfet_01v8 w=127.833 l=0.15 nf=26 ad=18.536 as=19.962
-+ pd=135.373 ps=145.786
+* R2M: the always-on branch of R2, 60 ohm (52.8 ohm resistor + 7.2 ohm switch, 12 % share as
+* every trim branch); with the 16 branches of the reset code R2 ~ 50 ohm
+XRM OUTP nm VSS sky130_fd_pr__res_high_po w=35.742 l=4.5
+* R2M's switch: gate at VDD, R_on = 767 ohm*um / 7.2 ohm = 107 um (22 fingers of 4.8 um)
+XMM nm VDD VSS VSS sky130_fd_pr__nfet_01v8 w=106.528 l=0.15 nf=22 ad=15.447 as=16.851
++ pd=112.908 ps=123.172
 Xtrim OUTP VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF balun_trim
 * estimated wire loads (dropped once drawn): OUTN and OUTP each ~150 um of wide met2 to the

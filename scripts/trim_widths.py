@@ -33,12 +33,12 @@ L_RES = 4.5            # um, every resistor of the core
 L_HALF = 8.0           # um, the half-step branch alone
 RON_W = 767.0          # ohm*um, nfet_01v8 L=0.15 at VGS=1.8 V, VDS=10 mV, tt (ngspice .op)
 R2M = 60.0             # ohm, always-on branch, resistor plus switch
-SHARE = 0.10           # switch share of each branch's resistance
+SHARE = 0.12           # switch share of each branch's resistance
 STEP_DB = 0.0984       # dB a code at 2.4 GHz: centre of the 0.0968 .. 0.100 window
 # sens(k) fit: .ac at 2.4 GHz against the DC design (q = 0.0984 dB flat), core with stand-in
 # loads (40 fF detector, two mixer gates per output), tt; max fit error 0.17 %
-SENS0 = 0.9469
-SENS1 = 0.000949
+SENS0 = 0.9526
+SENS1 = 0.000905
 
 
 def r_of_w(w, length=L_RES):
