@@ -1,0 +1,63 @@
+* balun_bias: gate bias and bias tee of the balun core, and the detectors' bias.
+* Constant-gm (beta-multiplier) reference with start-up -> PMOS mirrors -> a diode-connected
+* replica of M1 (one 5 um finger of 22, source load 22 x R2 at the reset code) that sets VG;
+* R_G from VG to G and C_IN from RFIN to G form the bias tee. NB and VDB bias the detectors.
+.subckt balun_bias VDD VSS RFIN G NB VDB
+* ---- constant-gm reference, I_REF = 20 uA at tt ----
+* MN1 diode, MN2 = 4 x MN1 with RS in its source: I_REF*RS = VGS1 - VGS2 (moderate inversion,
+* gm/ID ~15 at 2 uA/um, L = 1 for matching and output resistance)
+XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMN2A PG NG NS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMN2B PG NG NS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMN2C PG NG NS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMN2D PG NG NS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* RS: res_high_po like the core's loads, so gm*R of the reference tracks the resistor corner
+XRS NS VSS VSS sky130_fd_pr__res_high_po w=1 l=8.9
+* PMOS mirror, 6.25 um fingers, L = 0.5: 0.8 uA/um at |VGS| ~1.05 V (gm/ID ~14), so the
+* outputs keep saturation down to |VDS| ~0.15 V at 1.62 V
+XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.32 ps=52.32
+XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.32 ps=52.32
+* ---- start-up: X is held up by a weak always-on PFET while NG is low; XMSI then pulls PG ----
+* ---- down and the mirrors conduct; once NG is up, XMSN (2 uA/um at NG) holds X at VSS ----
+XMSP X VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN X NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSI PG X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- replica of M1 sets VG ----
+* mirror 10.6 : 1 from I_REF -> 211 uA = 5.0 mA / 22, less the replica's channel-length error
+XMPR VG PG VDD VDD sky130_fd_pr__pfet_01v8 w=268.75 l=0.5 nf=43 ad=77.9 as=77.9 pd=562.5
++ ps=562.5
+* replica: one finger of M1 (w=5 l=0.15), diode-connected
+XMR VG VG SR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* its source load: 22 x R2 at the reset code, built like a trim branch: res_high_po of the
+* trim's length (4.5 um, 990 ohm, 90 %) and an always-on switch at the VSS end (110 ohm, 10 %)
+XRR SR SW VSS sky130_fd_pr__res_high_po w=1.88 l=4.5
+XMRS SW VDD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* ---- bias tee ----
+* R_G 5 kohm: its noise at G is 50/5k = 1 % of the 50 ohm source's (limit 2 %); with C_IN
+* the time constant is ~28 ns (~36 ns at ss, res and cap high), 1 % in ~0.17 us
+XRG VG G VSS sky130_fd_pr__res_high_po w=1 l=14.2
+* C_IN 5.5 pF (three 30 x 30 um MIM, 2 fF/um2): the divider with the gate's ~0.11 pF at
+* 2.4 GHz costs ~0.2 dB (0.3 dB allowed, cap low corner included)
+* top plate (c0) on G, bottom plate (c1, met3) on RFIN, the 50 ohm side
+XCIN1 G RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCIN2 G RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCIN3 G RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* ---- NB: 10 uA into a diode nfet w=2 l=1; the detectors mirror it ----
+XMPNB NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=3.63 as=3.63 pd=26.16 ps=26.16
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- VDB: replica of the detectors' two followers, so that their peak levels meet ----
+* 5 uA into an nfet diode stacked on a pfet_01v8_lvt diode (bulk at its source), each twice
+* a detector follower (w=16 l=0.4) at twice its 2.5 uA: the same current density, so
+* VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits at the
+* PMOS follower's (VSGp) at every corner; ~1.0 V at tt, ~15 kohm source impedance
+XMPDB VDB PG VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
+XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=32 l=0.4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+XMDP VSS VSS XDR XDR sky130_fd_pr__pfet_01v8_lvt w=32 l=0.4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+* decoupling: 0.8 pF MIM against the detectors' kickback
+XCDB VDB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ---- estimated wire loads (dropped once drawn) ----
+* RFIN: ~100 um of met3 route plus the met3 bottom plates' area (2700 um2) to substrate
+CwRF RFIN VSS 40f
+* VG: ~50 um route from the replica to R_G
+CwVG VG VSS 5f
+.ends balun_bias
