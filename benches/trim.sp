@@ -1,0 +1,168 @@
+trim: the RF path at 2.4 GHz at each of the 32 trim codes
+* Holds balun_core (with balun_trim), balun_bias, the detector pair powered down and the
+* mixer loads; static code levels on T0..T30 (HALF off: the array as the search walks it).
+* Writes trim_codes.txt (code, OUTP, OUTN, RFIN phasors at 2.4 GHz and at 10 MHz) and
+* trim_array.txt (admittance of the trim array alone, all branches off and all on);
+* benches/trim_post.py turns them into span_db, step_max_db, core_ma and the gains and phase
+* at the code nearest balance; trim_onoff.txt (OUTP, OUTN at code 16, detectors off, then on).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/balun_core.spice
+.include cells/balun_trim.spice
+.include cells/balun_bias.spice
+.include cells/balun_det.spice
+.include benches/loads.spice
+.param vdd=1.8
+
+VDD VDD 0 {vdd}
+* core supply through a 0 V ammeter
+VIC VDD VDDC 0
+VRF RFS 0 DC 0 AC 1
+RS RFS RFIN 50
+XBIAS VDD 0 RFIN G NB VDB balun_bias
+XCORE VDDC 0 G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF balun_core
+XDET VDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+VEN EN 0 0
+VHALF HALF 0 0
+XLP OUTP VDD 0 mixer_load
+XLN OUTN VDD 0 mixer_load
+VT0 T0 0 0
+VT1 T1 0 0
+VT2 T2 0 0
+VT3 T3 0 0
+VT4 T4 0 0
+VT5 T5 0 0
+VT6 T6 0 0
+VT7 T7 0 0
+VT8 T8 0 0
+VT9 T9 0 0
+VT10 T10 0 0
+VT11 T11 0 0
+VT12 T12 0 0
+VT13 T13 0 0
+VT14 T14 0 0
+VT15 T15 0 0
+VT16 T16 0 0
+VT17 T17 0 0
+VT18 T18 0 0
+VT19 T19 0 0
+VT20 T20 0 0
+VT21 T21 0 0
+VT22 T22 0 0
+VT23 T23 0 0
+VT24 T24 0 0
+VT25 T25 0 0
+VT26 T26 0 0
+VT27 T27 0 0
+VT28 T28 0 0
+VT29 T29 0 0
+VT30 T30 0 0
+
+* the trim array alone: admittance into S at OUTP's DC level, to show that off branches
+* pass little (real part) and add little capacitance
+VSA SA 0 DC 0.25 AC 1
+XTA SA 0 TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15 TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 HA balun_trim
+VHA HA 0 0
+VA0 TA0 0 0
+VA1 TA1 0 0
+VA2 TA2 0 0
+VA3 TA3 0 0
+VA4 TA4 0 0
+VA5 TA5 0 0
+VA6 TA6 0 0
+VA7 TA7 0 0
+VA8 TA8 0 0
+VA9 TA9 0 0
+VA10 TA10 0 0
+VA11 TA11 0 0
+VA12 TA12 0 0
+VA13 TA13 0 0
+VA14 TA14 0 0
+VA15 TA15 0 0
+VA16 TA16 0 0
+VA17 TA17 0 0
+VA18 TA18 0 0
+VA19 TA19 0 0
+VA20 TA20 0 0
+VA21 TA21 0 0
+VA22 TA22 0 0
+VA23 TA23 0 0
+VA24 TA24 0 0
+VA25 TA25 0 0
+VA26 TA26 0 0
+VA27 TA27 0 0
+VA28 TA28 0 0
+VA29 TA29 0 0
+VA30 TA30 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+op
+let core_a = i(vic)
+let vg = v(g)
+wrdata trim_op.txt core_a vg
+let vddv = v(vdd)
+set vddval = "$&vddv"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    if $j < $c
+      alter vt$j dc = $vddval
+    else
+      alter vt$j dc = 0
+    end
+  end
+  ac lin 1 2.4e9 2.4e9
+  let code = $c
+  let pr = real(v(outp))
+  let pi = imag(v(outp))
+  let nr = real(v(outn))
+  let ni = imag(v(outn))
+  let rr = real(v(rfin))
+  let ri = imag(v(rfin))
+  wrdata trim_codes.txt code pr pi nr ni rr ri
+  ac lin 1 1e7 1e7
+  let code = $c
+  let pr = real(v(outp))
+  let pi = imag(v(outp))
+  let nr = real(v(outn))
+  let ni = imag(v(outn))
+  let rr = real(v(rfin))
+  let ri = imag(v(rfin))
+  wrdata trim_codes_10m.txt code pr pi nr ni rr ri
+end
+* the detectors' load, off and on, at the reset code 16 (small signal about each one's
+* operating point): the change of imbalance when they power down after a search
+foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  if $j < 16
+    alter vt$j dc = $vddval
+  else
+    alter vt$j dc = 0
+  end
+end
+ac lin 1 2.4e9 2.4e9
+let pr = real(v(outp))
+let pi = imag(v(outp))
+let nr = real(v(outn))
+let ni = imag(v(outn))
+wrdata trim_onoff.txt pr pi nr ni
+alter ven dc = $vddval
+ac lin 1 2.4e9 2.4e9
+let pr = real(v(outp))
+let pi = imag(v(outp))
+let nr = real(v(outn))
+let ni = imag(v(outn))
+wrdata trim_onoff.txt pr pi nr ni
+ac lin 1 2.4e9 2.4e9
+let yr = real(-i(vsa))
+let yi = imag(-i(vsa))
+wrdata trim_array.txt yr yi
+foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  alter va$j dc = $vddval
+end
+ac lin 1 2.4e9 2.4e9
+let yr = real(-i(vsa))
+let yi = imag(-i(vsa))
+wrdata trim_array.txt yr yi
+.endc
+.end
