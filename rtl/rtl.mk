@@ -1,0 +1,36 @@
+# rtl.mk: the calibration logic built for ngspice's d_cosim.
+# Included by the top Makefile; make runs at the project root.
+#
+# `ngspice vlnggen` runs Verilator and links the Verilated model with the
+# ngspice shim into a shared library. It writes into its current directory
+# (<base>_obj_dir/ and <base>.so, where <base> is the name of the first *.v
+# argument: balun_cal_cosim), so it runs in a work folder under build/rtl/ and
+# only the library is copied out. No target-specific CPU flags are used.
+#
+# The port order of the library is the order of Verilator's C++ header, which
+# groups ports by width; the deck's d_cosim instance depends on it, so the
+# order that vlnggen wrote (inputs.h, outputs.h) is compared with the one that
+# cells/balun_logic.spice expects, and any difference fails the build.
+
+RTL_SRC  := rtl/balun_cal.sv rtl/balun_cal_cosim.v
+RTL_WORK := build/rtl/balun_cal_work
+RTL_OBJ  := $(RTL_WORK)/balun_cal_cosim_obj_dir
+
+build/rtl/balun_cal.so: $(RTL_SRC) rtl/rtl.mk
+	rm -rf $(RTL_WORK)
+	mkdir -p $(RTL_WORK)
+	cd $(RTL_WORK) && ngspice vlnggen -- --top-module balun_cal_cosim -Wall \
+	    $(abspath $(RTL_SRC)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; echo "rtl.mk: vlnggen failed"; exit 1; }
+	@test -f $(RTL_WORK)/balun_cal_cosim.so \
+	    || { cat $(RTL_WORK)/vlnggen.log; echo "rtl.mk: vlnggen wrote no library"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,din,2,0)' \
+	    | diff - $(RTL_OBJ)/inputs.h \
+	    || { echo "rtl.mk: d_cosim input order differs from cells/balun_logic.spice"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,dctl,3,0)' 'VL_DATA(,dtrm,30,0)' \
+	    | diff - $(RTL_OBJ)/outputs.h \
+	    || { echo "rtl.mk: d_cosim output order differs from cells/balun_logic.spice"; exit 1; }
+	cp $(RTL_WORK)/balun_cal_cosim.so $@
+
+.PHONY: rtl
+rtl: build/rtl/balun_cal.so
