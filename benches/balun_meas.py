@@ -90,12 +90,12 @@ def crossing(t, v, level, rising=True, after=None):
         raise MeasureError("time and value lengths differ")
     s = (v - level) if rising else (level - v)
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    tc = t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
     if after is not None:
-        idx = idx[t[idx + 1] > after]
-    if len(idx) == 0:
+        tc = tc[tc > after]
+    if len(tc) == 0:
         raise MeasureError("no such crossing")
-    i = idx[0]
-    return t[i] + (t[i + 1] - t[i]) * (-s[i]) / (s[i + 1] - s[i])
+    return tc[0]
 
 
 def mean_current(t, charge, t0, t1):

@@ -65,6 +65,22 @@ def test_cal_time_and_mean_current():
         m.mean_current(t, q, t1, t0)
 
 
+def test_crossings_in_turn():
+    # a pulse train with rising edges at 1, 3 and 5 us (mid-sample): each search from the
+    # last edge found must give the next one, and none is left after the third
+    t = np.linspace(0.0, 6e-6, 6001)
+    v = np.where((np.floor(t / 1e-6 - 0.0005) % 2) == 1, 1.8, 0.0)
+    found, after = [], None
+    while True:
+        try:
+            after = m.crossing(t, v, 0.9, rising=True, after=after)
+        except m.MeasureError:
+            break
+        found.append(after)
+        assert len(found) < 10
+    assert found == pytest.approx([1.0005e-6, 3.0005e-6, 5.0005e-6], abs=2e-9)
+
+
 def trim_case():
     d = m.read_table(os.path.join(CASES, "trim_steps.txt"), 2)
     return d[:, 0], d[:, 1]
