@@ -26,7 +26,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 cal: build
-	signoff sim signoff/balun.toml cal --corner tt
+	signoff sim signoff/balun.toml cal --corner tt --samples 0
 
 signoff: build
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
