@@ -11,7 +11,8 @@ det: the detector pair with its bias and the comparator's input as load; turn-on
 *   1.9 us    and back                                             -> det_dcstep_uv
 *   2.2 us    DET_EN falls; supply current off over 2.4-2.5 us     -> det_off_ua
 * Settling: the last time DN - DP is off its final value by more than 1 % of the 1.5 dB
-* step's change, counted from the edge (turn-on from DET_EN at 50 %). DC step: |change of
+* step's change, counted from the edge; turn-on: the last time DN or DP is off its own
+* settled level by as much, counted from DET_EN at 50 %. DC step: |change of
 * DN - DP| 200 ns after the step, the worse of the two steps.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_bias.spice
@@ -67,7 +68,11 @@ let d1 = mean(d[12500,12990])
 let d2 = mean(d[15500,15990])
 let tol = abs(d1 - d0) * 0.01
 let det_gain = (d1 - d0) / (0.088 * 0.18850)
-let off0 = (abs(d - d0) gt tol) * (time gt t_en) * (time lt 0.99e-6)
+* turn-on: each output against its own settled level (DN - DP alone stays near zero
+* while both rise together from off, and would read settled at once)
+let dn0 = mean(v(dn)[9500,9990])
+let dp0 = mean(v(dp)[9500,9990])
+let off0 = (((abs(v(dn) - dn0) gt tol) + (abs(v(dp) - dp0) gt tol)) gt 0) * (time gt t_en) * (time lt 0.99e-6)
 let det_turnon_ns = (vecmax(off0 * time) - t_en) * 1e9
 let off1 = (abs(d - d1) gt tol) * (time gt 1.0e-6) * (time lt 1.29e-6)
 let rise_ns = (vecmax(off1 * time) - 1.0e-6) * 1e9

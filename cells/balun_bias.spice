@@ -46,15 +46,19 @@ XCIN3 G RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMPNB NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=3.63 as=3.63 pd=26.16 ps=26.16
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- VDB: replica of the detectors' two followers, so that their peak levels meet ----
-* 5 uA into an nfet diode stacked on a pfet_01v8_lvt diode (bulk at its source), each twice
-* a detector follower (w=16 l=0.4) at twice its 2.5 uA: the same current density, so
-* VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits at the
-* PMOS follower's (VSGp) at every corner; ~1.0 V at tt, ~15 kohm source impedance
-XMPDB VDB PG VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
-XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=32 l=0.4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
-XMDP VSS VSS XDR XDR sky130_fd_pr__pfet_01v8_lvt w=32 l=0.4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
-* decoupling: 0.8 pF MIM against the detectors' kickback
-XCDB VDB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 20 uA into an nfet diode stacked on a pfet_01v8_lvt diode (bulk at its source), each eight
+* times a detector follower (w=16 l=0.4) at eight times its 2.5 uA: the same current density,
+* so VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits at the
+* PMOS follower's (VSGp) at every corner; ~1.0 V at tt, ~4 kohm source impedance.
+* 20 uA, not 5: at 5 uA into 0.8 pF VDB was still slewing 0.9 us after VDD at ss_cold
+XMPDB VDB PG VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.32 ps=52.32
+XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=128 l=0.4 nf=8 ad=18.56 as=23.2 pd=132.64
++ ps=165.8
+XMDP VSS VSS XDR XDR sky130_fd_pr__pfet_01v8_lvt w=128 l=0.4 nf=8 ad=18.56 as=23.2 pd=132.64
++ ps=165.8
+* decoupling: 0.2 pF MIM; the 100 kohm bias resistors of balun_det isolate VDB from the
+* couplings, so a small cap serves
+XCDB VDB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- estimated wire loads (dropped once drawn) ----
 * RFIN: ~100 um of met3 route plus the met3 bottom plates' area (2700 um2) to substrate
 CwRF RFIN VSS 40f
