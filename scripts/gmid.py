@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of sky130 nfet_01v8 and pfet_01v8 from the kit's own models.
+"""gm/ID tables of sky130 nfet_01v8, pfet_01v8 and pfet_01v8_lvt from the kit's own models.
 
 Generated tables, not hand data: each row comes from one ngspice .dc sweep of a single
 W = 5 um finger (the binning width of most devices here) at the lengths the blocks use.
@@ -21,7 +21,9 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A"
 LIB = PDK + "/libs.tech/combined/sky130.lib.spice"
 W = 5.0            # um, one finger
 VDS = 0.6          # V magnitude: mid-rail drain, saturated above a 0.1 V overdrive
-LENGTHS = {"nfet_01v8": [0.15, 0.5, 1.0, 2.0], "pfet_01v8": [0.15, 0.35, 0.5, 1.0, 2.0]}
+# the lengths the cells use (grep l= cells/*.spice)
+LENGTHS = {"nfet_01v8": [0.15, 0.4, 0.5, 1.0, 4.0], "pfet_01v8": [0.15, 0.5, 4.0, 8.0],
+           "pfet_01v8_lvt": [0.4, 2.0]}
 
 
 def deck(dev, length, corner, vsb):
@@ -108,8 +110,8 @@ def main():
             g = [r["gm_id"] for r in rows if r["gm_id"] > 3]
             j = [r["id_ua_per_um"] for r in rows if r["gm_id"] > 3]
             ft = [r["ft_ghz"] for r in rows if r["gm_id"] > 3]
-            ls = "-" if dev.startswith("n") else "--"
-            ax[0].semilogy(g, j, ls, label=f"{dev[0]} L={length}")
+            ls = "-" if dev.startswith("n") else (":" if dev.endswith("lvt") else "--")
+            ax[0].semilogy(g, j, ls, label=f"{dev[0]}{'lvt' if dev.endswith('lvt') else ''} L={length}")
             ax[1].semilogy(g, ft, ls, label=f"{dev[0]} L={length}")
         ax[0].set_xlabel("gm/ID (1/V)")
         ax[0].set_ylabel("ID/W (uA/um)")
