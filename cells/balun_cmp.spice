@@ -24,8 +24,9 @@ XMT T CKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 * filter caps, which take the kickback
 XM1 P1 INP T VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2 P2 INN T VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cross-coupled latch: small, minimum L for speed; its offset is divided
-* by the pair's gain before regeneration
+* cross-coupled latch: small, minimum L for speed. Its devices' mismatch is
+* only partly divided by the pair's gain: the comparator's offset sigma is
+* ~6 mV at its pins (benches/detcmp.sp), over its budget
 XM3 XA XB P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 XB XA P2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 XA XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,8 +17,9 @@
 * output sees ~35 fF per node in series. The bias resistors (100 kohm into ~290 fF, 29 ns)
 * pass 2.4 GHz and take out the DC step that a code change puts on the outputs (R11); the
 * filters (100 kohm || 100 kohm into 0.25 pF plus the comparator's input, ~25 ns) remove the
-* ripple. Figures at tt (benches/det.sp, schematic): 17 uA on, 0.25 uA off, settles in
-* 36 ns from DET_EN rising and 73 ns after a 1.5 dB step, DC step residual 2 uV at 200 ns.
+* ripple. Figures at tt (benches/det.sp, schematic): 17 uA on, 0.25 uA off, each output
+* settled 161 ns after DET_EN rises from off, DN - DP 73 ns after a 1.5 dB step, DC step
+* residual 2 uV at 200 ns.
 * EN high: on. EN low: the mirror gates are pulled off and the PMOS followers' drains opened;
 * the coupling caps, followers and filters stay and load the outputs the same way.
 * Ports: VDD VSS INP INN NB VDB EN DP DN; NB is the 10 uA diode of balun_bias (nfet w=2 l=1).
@@ -46,7 +47,9 @@ XRNP ANP VDB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRPP APP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * followers: W/L = 40 puts 2.5 uA in weak inversion (k = 0.42, against 0.26 with
 * W/L = 2.7 and the same coupling, by-hand runs at tt);
-* W.L = 6.4 um2 (1.3 mV sigma(VT) each) is what the A node's 40 fF allows; the PMOS is the
+* W.L = 6.4 um2 is what the A node's 40 fF allows: sigma(VT) ~1.3 mV for the nfet, but
+* ~4 mV for the pfet_01v8_lvt (its mismatch coefficient is about three times the nfet's),
+* and the pair's offset misses its 1.5 mV budget (benches/detcmp.sp); the PMOS is the
 * low-VT device, bulk at its source, so that VSGp (~0.35 V) keeps DP, DN in the comparator's
 * range
 XFNP VDD ANP HPP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
