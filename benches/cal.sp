@@ -6,9 +6,10 @@ cal: the whole IP in one transient, first calibration after power-up
 * last DONE rise to the end); benches/cal_post.py prints the figures.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-* Steps of at most 10 ps (42 a 2.4 GHz cycle) with Gear integration: with trapezoidal
-* steps of 10 ps the cal run stopped at a clock edge (timestep too small, 0.976 us at
-* tt); Gear at 10 ps passed it
+* Steps of at most 7 ps (60 a 2.4 GHz cycle) with Gear integration. A maximum step that
+* divides the bench's and the bridges' delays and edges (10 ps: clock edges, the 300 ps
+* d_cosim delay, 100 ps bridge edges) stopped runs at clock edges with "timestep too small"
+* (tt, ss_cold, ss_hot; trapezoidal too); 8 ps and 7 ps ran through at ss_cold and ss_hot
 .option method=gear
 .include benches/cal_fixture.spice
 * RSTN low from power-up, released at 0.5 us
@@ -18,7 +19,7 @@ VRS RSS 0 PWL(0 0 500n 0 501n {vdd})
 set num_threads=1
 set wr_singlescale
 save v(vdd) v(rstn) v(done) i(vdd) v(outp) v(outn) v(rfin) v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30)
-tran 1n 2.4u 0 10p
+tran 1n 2.4u 0 7p
 let qdd = integ(-i(vdd))
 let vh = v(vdd)[length(time)-1]/2
 meas tran tdone when v(done)=$&vh rise=last
