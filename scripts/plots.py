@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, from the run folders that signoff leaves under build/signoff.
+
+  docs/trim.png  imbalance at 2.4 GHz against trim code, each corner (trim bench, HALF off)
+  docs/cal.png   trim code against time during calibration at tt, first run and wake (cal
+                 and wake benches), with DONE
+
+Reads build/signoff/<RUN>/spec/<bench>/<corner>/ (RUN: a `signoff run` folder such as
+balun, or a `signoff sim` folder such as balun.sim.trim). Every figure is schematic.
+Usage: python3 scripts/plots.py [--run balun]
+"""
+import argparse
+import glob
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import balun_meas as m  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def find(run, bench, corner, name):
+    """The file of bench at corner (nominal sample) in the run folder, or None."""
+    for pat in (f"build/signoff/{run}/spec/{bench}/{corner}/{name}",
+                f"build/signoff/{run}.sim.{bench}/spec/{bench}/{corner}/{name}"):
+        hits = sorted(glob.glob(pat))
+        if hits:
+            return hits[0]
+    return None
+
+
+def code_trace(path):
+    d = m.read_table(path, 36)
+    t, vdd, done = d[:, 0], d[:, 1], d[:, 3]
+    hi = d[:, 5:36] > (vdd[:, None] / 2)
+    return t, hi.sum(axis=1), done > vdd / 2
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--run", default="balun")
+    a = ap.parse_args()
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.4))
+    drawn = 0
+    for c in CORNERS:
+        p = find(a.run, "trim", c, "trim_codes.txt")
+        if p is None:
+            print(f"plots: no trim run at {c}", file=sys.stderr)
+            continue
+        d = m.read_table(p, 8)
+        vp = d[:, 2] + 1j * d[:, 3]
+        vn = d[:, 4] + 1j * d[:, 5]
+        ax.plot(d[:, 1], 20 * np.log10(abs(vn) / abs(vp)), ".-", ms=3, label=c)
+        drawn += 1
+    if not drawn:
+        sys.exit("plots: no trim run found")
+    ax.axhline(0, color="k", lw=0.5)
+    ax.set_xlabel("trim code (HALF off)")
+    ax.set_ylabel("imbalance |OUTN|/|OUTP| (dB)")
+    ax.set_title("Imbalance at 2.4 GHz against code, schematic (trim bench)", fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig("docs/trim.png", dpi=90)
+    print("wrote docs/trim.png")
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.4))
+    drawn = 0
+    for bench in ("cal", "wake"):
+        p = find(a.run, bench, "tt", "cal_slow.txt")
+        if p is None:
+            print(f"plots: no {bench} run at tt", file=sys.stderr)
+            continue
+        t, code, done = code_trace(p)
+        ax.plot(t * 1e6, code, label=f"{bench}: code")
+        ax.plot(t * 1e6, done * 2, "--", lw=0.8, label=f"{bench}: DONE (2 = high)")
+        drawn += 1
+    if not drawn:
+        sys.exit("plots: no cal or wake run found")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("trim code")
+    ax.set_title("Calibration at tt, schematic (cal and wake benches)", fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig("docs/cal.png", dpi=90)
+    print("wrote docs/cal.png")
+
+
+if __name__ == "__main__":
+    main()
