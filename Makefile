@@ -4,11 +4,12 @@
 # make test      the measurement tests
 # make tables    gm/ID and delay tables (build/tables) and docs/gmid.png
 # make signoff   the whole sign-off, every configuration in signoff/
+# make plots     the datasheet curves (docs/trim.png, docs/cal.png) from the last sign-off run
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build tables test cal signoff clean
+.PHONY: setup build tables test cal signoff plots clean
 all: build
 
 include rtl/rtl.mk
@@ -30,6 +31,9 @@ cal: build
 
 signoff: build
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+plots: setup
+	$(PYTHON) scripts/plots.py --run balun
 
 clean:
 	rm -rf build

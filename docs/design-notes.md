@@ -81,6 +81,16 @@ failed that way). Fix: the wrapper `rtl/balun_cal_cosim.v` has one input vector 
 vectors of different width classes (control lines, then the 31 trim lines), and `rtl/rtl.mk`
 checks the port order that vlnggen writes and fails the build if it differs.
 
+**Co-simulation runs stopped at clock edges.** With a 10 ps maximum step, `cal` stopped with
+"timestep too small" at a clock edge: at 0.976 µs at tt and ss_hot, at the first clock edge
+after VDD at ss_cold, and, with smooth clock edges, at 1.925 µs at tt, ss_cold and ss_hot, just
+as the logic's outputs changed; trapezoidal and Gear integration alike, and more iterations,
+a shunt conductance, a looser abstol, other bridge thresholds and delays did not help. The
+failures moved with the clock and with the d_cosim delay. A step that divides none of the
+bench's delays and edges ran through: 8 ps at tt, ss_cold and ss_hot, 7 ps at ss_cold and
+ss_hot (the cause inside ngspice was not found). Fix: 7 ps steps with Gear integration, and a
+clock with smooth edges (tanh of a sine) in place of a PULSE.
+
 ## ngspice practice in the benches
 
 - Windows of a transient are cut by index vectors computed first and read through `$&`

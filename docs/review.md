@@ -19,7 +19,7 @@ shows a finding still open is listed here as a miss and stands in `signoff/pendi
 | R8 erratum in the seed paper's expanded drain gain | the model's tests (factored against expanded form; gains and phase against `trim`) | not built yet: the model comes next | pending (`balun:spec:model_agreement`, `model`) |
 | R9 wiring resistance not seen by C-only extraction | the layout script's report of R2's common path and R1's leg; `trim` on the extracted core | not built yet: the core is not drawn | pending (`balun_core_drawn`) |
 | R10 phase under 170° at the slow corners | `trim` phase at the code nearest balance, four corners (rows `trim_phase`, `phase_slow_budget` ≥ 172° at ss_cold and ss_hot); `cal` phase at each corner | `trim` phase at balance 176.81 tt, 176.99 ss_cold, 176.71 ss_hot, 176.45 ff_hot deg; `cal` phase 176.81, 176.81, 176.56, 176.36 deg | met on the schematic (≥ 172° at the slow corners); extracted core not built |
-| R11 code steps move the outputs' DC | `det` (1.5 dB steps, 8-code DC steps under the tone, turn-on from off); `wake` (a second calibration after a one-clock RSTN pulse) | `det`: 1.5 dB step settled in 73.5 (tt) to 96 ns (ss_hot); 8-code DC step residual 0.7 to 3.3 µV at 200 ns; turn-on from off 141 to 231 ns; `wake` at tt: the second calibration ends at code 15, −0.024 dB, in 1.736 µs | met at the corners run; `cal` with RSTN released at VDD valid not run |
+| R11 code steps move the outputs' DC | `det` (1.5 dB steps, 8-code DC steps under the tone, turn-on from off); `wake` (a second calibration after a one-clock RSTN pulse) | `det`: 1.5 dB step settled in 73.5 (tt) to 96 ns (ss_hot); 8-code DC step residual 0.7 to 3.3 µV at 200 ns; turn-on from off 141 to 231 ns; `wake` (one-clock RSTN pulse after DONE): the second calibration ends at −0.023 (tt), +0.040 (ss_cold), +0.062 (ss_hot), −0.001 dB (ff_hot), the same codes as the first, in 1.735 µs | met at the corners run; `cal` with RSTN released at VDD valid not run |
 
 Not run yet, though named by the review: `cal` with R1 scaled by ±½ step (R5), `cal` with R2M
 0.5 dB off (R7), `cal` with RSTN released right at VDD valid (R11), and the crossings of R2
