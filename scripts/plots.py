@@ -39,6 +39,17 @@ def code_trace(path):
     return t, hi.sum(axis=1), done > vdd / 2
 
 
+def finish(fig, ax, xlabel, ylabel, title, path):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    print(f"wrote {path}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", default="balun")
@@ -62,14 +73,8 @@ def main():
     if not drawn:
         sys.exit("plots: no trim run found")
     ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("trim code (HALF off)")
-    ax.set_ylabel("imbalance |OUTN|/|OUTP| (dB)")
-    ax.set_title("Imbalance at 2.4 GHz against code, schematic (trim bench)", fontsize=8)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig("docs/trim.png", dpi=90)
-    print("wrote docs/trim.png")
+    finish(fig, ax, "trim code (HALF off)", "imbalance |OUTN|/|OUTP| (dB)",
+           "Imbalance at 2.4 GHz against code, schematic (trim bench)", "docs/trim.png")
 
     fig, ax = plt.subplots(figsize=(5.5, 3.4))
     drawn = 0
@@ -84,14 +89,8 @@ def main():
         drawn += 1
     if not drawn:
         sys.exit("plots: no cal or wake run found")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("trim code")
-    ax.set_title("Calibration at tt, schematic (cal and wake benches)", fontsize=8)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig("docs/cal.png", dpi=90)
-    print("wrote docs/cal.png")
+    finish(fig, ax, "time (us)", "trim code",
+           "Calibration at tt, schematic (cal and wake benches)", "docs/cal.png")
 
 
 if __name__ == "__main__":
