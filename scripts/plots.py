@@ -2,8 +2,8 @@
 """The datasheet's curves, from the run folders that signoff leaves under build/signoff.
 
   docs/trim.png  imbalance at 2.4 GHz against trim code, each corner (trim bench, HALF off)
-  docs/cal.png   trim code against time during calibration at tt, first run and wake (cal
-                 and wake benches), with DONE
+  docs/cal.png   trim code against time at tt: the first calibration, then a wake after a
+                 one-clock RSTN pulse (wake bench), with DONE
 
 Reads build/signoff/<RUN>/spec/<bench>/<corner>/ (RUN: a `signoff run` folder such as
 balun, or a `signoff sim` folder such as balun.sim.trim). Every figure is schematic.
@@ -76,21 +76,17 @@ def main():
     finish(fig, ax, "trim code (HALF off)", "imbalance |OUTN|/|OUTP| (dB)",
            "Imbalance at 2.4 GHz against code, schematic (trim bench)", "docs/trim.png")
 
+    # the wake bench holds the first calibration from power-up, then a one-clock RSTN pulse
+    # after DONE and the second calibration; the cal bench is its first part
     fig, ax = plt.subplots(figsize=(5.5, 3.4))
-    drawn = 0
-    for bench in ("cal", "wake"):
-        p = find(a.run, bench, "tt", "cal_slow.txt")
-        if p is None:
-            print(f"plots: no {bench} run at tt", file=sys.stderr)
-            continue
-        t, code, done = code_trace(p)
-        ax.plot(t * 1e6, code, label=f"{bench}: code")
-        ax.plot(t * 1e6, done * 2, "--", lw=0.8, label=f"{bench}: DONE (2 = high)")
-        drawn += 1
-    if not drawn:
-        sys.exit("plots: no cal or wake run found")
+    p = find(a.run, "wake", "tt", "cal_slow.txt")
+    if p is None:
+        sys.exit("plots: no wake run at tt")
+    t, code, done = code_trace(p)
+    ax.plot(t * 1e6, code, label="trim code")
+    ax.plot(t * 1e6, done * 2, "--", lw=0.8, label="DONE (2 = high)")
     finish(fig, ax, "time (us)", "trim code",
-           "Calibration at tt, schematic (cal and wake benches)", "docs/cal.png")
+           "Calibration from power-up, then a wake, tt, schematic (wake bench)", "docs/cal.png")
 
 
 if __name__ == "__main__":

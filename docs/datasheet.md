@@ -73,8 +73,8 @@ architecture budgets, which holds at tt only.
 
 ![Calibration at tt](cal.png)
 
-`docs/cal.png`: the trim code during the first calibration (`cal`) and during a wake after a
-one-clock RSTN pulse (`wake`), tt, made by `scripts/plots.py`.
+`docs/cal.png`: the trim code during the first calibration from power-up and during a wake
+after a one-clock RSTN pulse (`wake`, tt), made by `scripts/plots.py`.
 
 ![gm/ID of the kit's devices](gmid.png)
 
