@@ -32,7 +32,8 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `.ci/run` on a clean clone (`signoff run signoff/balun.toml`, 2026-12-25), copied from
+From `.ci/run` on a clean clone of commit b3a8fac (`signoff run signoff/balun.toml`, 2026-12-25),
+copied from
 `build/signoff/balun/spec/table.md`. Every figure is **schematic** (cells with estimated wire
 loads, kit models, ngspice 45, the logic co-simulated); none is from the model or an extracted
 layout yet. Rows marked missed or not measured stand in `signoff/pending` with their reasons;
@@ -103,8 +104,10 @@ On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator and `signo
     make test    # set-up, then the tests of the measurement code
 
 Others: `make tables` (gm/ID and delay tables into `build/tables`, `docs/gmid.png`),
-`make signoff` (every configuration in `signoff/`), `.ci/run` (the whole CI: CI_MIN minutes
-on this machine's 8 cores, run RUN_NAME).
+`make signoff` (every configuration in `signoff/`), `.ci/run` (the whole CI: 49 minutes
+on this machine's 8 cores, on a clean clone of commit b3a8fac, 2026-12-25; over the 30 minutes
+aimed at: `cal` at four corners and 16 mismatch samples and `wake` at four corners take most
+of it, with 7 ps steps).
 
 ## Where things are
 
