@@ -15,6 +15,8 @@ XLOGIC VDD VSS CLK RSTN Q T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 
 + HALF CMP_CLK DET_EN DONE balun_logic
 * estimated wire loads (dropped once drawn): the trim lines and HALF run ~150 um from the
 * logic's drivers to the switch row, ~15 fF each; CMP_CLK and DET_EN ~100 um, DP/DN ~50 um
+* (balun_logic also puts ~10 fF on each of these lines for the same routes: the estimate is
+* counted twice, 25 fF a trim line in all, heavier than meant; to be made one with the layout)
 CwT0 T0 VSS 15f
 CwT1 T1 VSS 15f
 CwT2 T2 VSS 15f

@@ -100,7 +100,8 @@ review cases).
 On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator and `signoff`:
 
     make cal     # set-up, build of the logic, then the calibrated balun at tt: imbalance, gains,
-                 # phase, calibration time (schematic, one run, about 10 minutes)
+                 # phase, calibration time (schematic, one run; 11 minutes a corner
+                 # with eight runs sharing the cores, signoff sim of 2026-12-25)
     make test    # set-up, then the tests of the measurement code
 
 Others: `make tables` (gm/ID and delay tables into `build/tables`, `docs/gmid.png`),

@@ -91,9 +91,21 @@ bench's delays and edges ran through: 8 ps at tt, ss_cold and ss_hot, 7 ps at ss
 ss_hot (the cause inside ngspice was not found). Fix: 7 ps steps with Gear integration, and a
 clock with smooth edges (tanh of a sine) in place of a PULSE.
 
+**The first `cal` runs gave no figures.** (1) The control block copied its windows with
+`$tranplot.pt`, which ngspice reads as a variable named `tranplot.pt`: 22 minutes of simulation
+ended in "no such vector". Fix: `{$tranplot}.pt`. (2) `cal_post.py` then never ended: searching
+for the next RSTN rise from the last one found, `crossing()` returned that same crossing again,
+since it filtered on the sample after the crossing and not on the crossing time. Fix: it
+compares the interpolated crossing times with `after`, and a test finds three edges in turn.
+
+**A planted fault aimed at a row that already misses.** The fault `trim_branch_copied` targets
+`trim_span`, which misses at ss_hot without it, so sign-off cannot count its catch. It stays in,
+listed in `signoff/pending`, and a second slip, `trim_node_copied` (a resistor on its
+neighbour's switch node), targets `trim_step`, which passes clean: 0.173 dB with the fault at tt.
+
 ## ngspice practice in the benches
 
 - Windows of a transient are cut by index vectors computed first and read through `$&`
-  (see `benches/cal.sp`), and copied into a new plot with their own scale before `wrdata`, so
-  that each file holds only its window on its own time axis.
+  (see `benches/cal.sp`), and copied into a new plot (as `{$tranplot}.name`) with their own
+  scale before `wrdata`, so that each file holds only its window on its own time axis.
 - `signoff sim … cal` also runs the 16 mismatch samples; `--samples 0` while designing.
