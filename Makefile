@@ -2,9 +2,9 @@
 # make setup     Python packages the project imports (gdstk, matplotlib, pytest)
 # make cal       the main job: build, then the calibrated balun at the typical corner
 # make test      the measurement tests
-# make tables    gm/ID and delay tables (build/tables) and docs/gmid.png
+# make tables    gm/ID and delay tables (build/tables) and doc/gmid.png
 # make signoff   the whole sign-off, every configuration in signoff/
-# make plots     the datasheet curves (docs/trim.png, docs/cal.png) from the last sign-off run
+# make plots     the datasheet curves (doc/trim.png, doc/cal.png) from the last sign-off run
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

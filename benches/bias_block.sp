@@ -1,5 +1,4 @@
 * bias_block: balun_bias with the balun core at the reset code; DC levels and settling
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_trim.spice
 .include cells/balun_core.spice
 .include cells/balun_bias.spice

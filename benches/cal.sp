@@ -4,7 +4,6 @@ cal: the whole IP in one transient, first calibration after power-up
 * Writes cal_slow.txt (1 ns grid: time, VDD, RSTN, DONE, the charge drawn from VDD, T0..T30)
 * and the RF windows cal_pre.txt (before RSTN rises) and cal_post.txt (from 95 ns after the
 * last DONE rise to the end); benches/cal_post.py prints the figures.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 * Steps of at most 7 ps (60 a 2.4 GHz cycle) with Gear integration. A maximum step that
 * divides the bench's and the bridges' delays and edges (10 ps: clock edges, the 300 ps

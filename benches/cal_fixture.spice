@@ -11,7 +11,6 @@
 .include cells/balun_cmp.spice
 .include cells/balun_logic.spice
 .include benches/loads.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .model balun_cal_vl d_cosim simulation="$ROOT/build/rtl/balun_cal.so" delay=300p
 
 VDD VDD 0 PWL(0 0 100n {vdd})

@@ -21,11 +21,9 @@ cmp: comparator sign, decision time and static current, driven by the detector p
 * cmp_decision_ns: CMP_CLK at the comparator rising through vdd/2 to Q crossing vdd/2, at the
 * first clock of case A (Q rises) and of case B (Q falls), the worse of the two; the input is
 * then the detectors' response to 0.5 dB, ~2 mV.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_bias.spice
 .include cells/balun_det.spice
 .include cells/balun_cmp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 * a0: the smaller amplitude; r = 10^(0.5/20), 0.5 dB
 .param fr=2.4e9 a0=0.088 r=1.059254
@@ -63,7 +61,7 @@ CWCK CK 0 10f
 * the logic's input buffer on Q
 XBQ Q 0 0 VDD VDD QB sky130_fd_sc_hd__buf_1
 
-XDET VDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 XCMP VDDC 0 DN DP CK Q balun_cmp
 
 .control

@@ -14,11 +14,9 @@ det: the detector pair with its bias and the comparator's input as load; turn-on
 * step's change, counted from the edge; turn-on: the last time DN or DP is off its own
 * settled level by as much, counted from DET_EN at 50 %. DC step: |change of
 * DN - DP| 200 ns after the step, the worse of the two steps.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_bias.spice
 .include cells/balun_det.spice
 .include cells/balun_cmp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .param fr=2.4e9 a0=0.088
 
@@ -44,7 +42,7 @@ VENS ENS 0 PWL(0 0 0.5u 0 0.501u {vdd} 2.2u {vdd} 2.201u 0)
 XBEN ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 XBCK 0 0 0 VDD VDD CK sky130_fd_sc_hd__buf_1
 
-XDET VDDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+XDET VDDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 XCMP VDD 0 DN DP CK Q balun_cmp
 
 .control

@@ -33,11 +33,9 @@ detcmp: offsets of the detector pair and the comparator, one mismatch sample a r
 * series with the comparator's INP read cmp_offset +1.0 mV. With the default tolerances the
 * comparator alone, from ideal sources, decides at random within ~0.2 mV of its threshold,
 * so the search's last steps and cmp_offset_mv are good to ~0.1-0.2 mV.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_bias.spice
 .include cells/balun_det.spice
 .include cells/balun_cmp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .param fr=2.4e9 alo=0.060 ahi=0.088
 * search: first clock t1, period tper, nbit clocks, X moves by xs/2 after the first
@@ -84,7 +82,7 @@ CWCK CK 0 10f
 * the logic's input buffer on Q
 XBQ Q 0 0 VDD VDD QB sky130_fd_sc_hd__buf_1
 
-XDET VDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 XCMP VDD 0 DN DP CK Q balun_cmp
 
 .control

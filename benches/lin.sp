@@ -1,7 +1,6 @@
 lin: the RF path at 150 mV and at 15 mV peak, 2.4 GHz
 * Holds balun_core (with balun_trim) at the reset code (16, HALF off), balun_bias, the
 * detector pair powered down and the mixer loads. RFIN from a 50 ohm source.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -13,7 +12,7 @@ VDD VDD 0 {vdd}
 RS RFS RFIN 50
 XBIAS VDD 0 RFIN G NB VDB balun_bias
 XCORE VDD 0 G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF balun_core
-XDET VDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 VEN EN 0 0
 VHALF HALF 0 0
 XLP OUTP VDD 0 mixer_load

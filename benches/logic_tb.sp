@@ -10,8 +10,6 @@ balun_logic bench: calibration logic co-simulated, behavioural comparator stand-
 * Run from the project root after `make rtl`; $ROOT is the project root
 * (substituted in the deck text before ngspice reads it).
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/balun_logic.spice
 .option scale=1e-6
 .param vdd=1.8

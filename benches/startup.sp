@@ -1,5 +1,4 @@
 * startup: balun_bias and the balun core after a supply ramp, the reference left to start alone
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_trim.spice
 .include cells/balun_core.spice
 .include cells/balun_bias.spice

@@ -5,7 +5,6 @@ trim: the RF path at 2.4 GHz at each of the 32 trim codes
 * trim_array.txt (admittance of the trim array alone, all branches off and all on);
 * benches/trim_post.py turns them into span_db, step_max_db, core_ma and the gains and phase
 * at the code nearest balance; trim_onoff.txt (OUTP, OUTN at code 16, detectors off, then on).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -20,7 +19,7 @@ VRF RFS 0 DC 0 AC 1
 RS RFS RFIN 50
 XBIAS VDD 0 RFIN G NB VDB balun_bias
 XCORE VDDC 0 G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF balun_core
-XDET VDD 0 OUTP OUTN NB VDB EN DP DN balun_det
+XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 VEN EN 0 0
 VHALF HALF 0 0
 XLP OUTP VDD 0 mixer_load

@@ -22,9 +22,9 @@
 * residual 2 uV at 200 ns.
 * EN high: on. EN low: the mirror gates are pulled off and the PMOS followers' drains opened;
 * the coupling caps, followers and filters stay and load the outputs the same way.
-* Ports: VDD VSS INP INN NB VDB EN DP DN; NB is the 10 uA diode of balun_bias (nfet w=2 l=1).
+* Ports: VDD VSS INP INN NB VDB EN SWAP DP DN (SWAP not wired yet); NB is the 10 uA diode of balun_bias (nfet w=2 l=1).
 * Sizes in um (.option scale=1e-6).
-.subckt balun_det VDD VSS INP INN NB VDB EN DP DN
+.subckt balun_det VDD VSS INP INN NB VDB EN SWAP DP DN
 
 * ---- enable: NBE follows NB when EN is high and is pulled to VSS when EN is low ----
 XIEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

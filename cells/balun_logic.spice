@@ -8,7 +8,7 @@
 * .option scale=1e-6). No other ideal element is used.
 *
 * The deck that uses this block must, at top level:
-*   .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+*   the kit's sky130_fd_sc_hd SPICE netlist (the configuration's [spice] include)
 *   .param vdd=1.8                (the supply; bridge levels follow it)
 *   .model balun_cal_vl d_cosim simulation="$ROOT/build/rtl/balun_cal.so" delay=300p
 * The .model card is not in this file: the library path is absolute, and the

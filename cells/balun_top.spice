@@ -9,7 +9,7 @@
 XBIAS VDD VSS RFIN G NB VDB balun_bias
 XCORE VDD VSS G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + HALF balun_core
-XDET VDD VSS OUTP OUTN NB VDB DET_EN DP DN balun_det
+XDET VDD VSS OUTP OUTN NB VDB DET_EN VSS DP DN balun_det
 XCMP VDD VSS DN DP CMP_CLK Q balun_cmp
 XLOGIC VDD VSS CLK RSTN Q T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + HALF CMP_CLK DET_EN DONE balun_logic

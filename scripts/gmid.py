@@ -5,7 +5,7 @@ Generated tables, not hand data: each row comes from one ngspice .dc sweep of a 
 W = 5 um finger (the binning width of most devices here) at the lengths the blocks use.
 Writes build/tables/gmid_{dev}_L{L}_{corner}.csv with columns
   vgs, id_ua_per_um, gm_id, gm_gds, ft_ghz, cgg_ff_per_um, cgd_ff_per_um, gmb_gm, vth
-and, with --plot, docs/gmid.png.
+and, with --plot, doc/gmid.png.
 
 Usage: python3 scripts/gmid.py [--corner tt] [--plot]
 """
@@ -122,9 +122,9 @@ def main():
         ax[0].legend(fontsize=6, ncol=2)
         fig.suptitle(f"sky130 gm/ID, W={W} um, |VDS|={VDS} V, {a.corner} 27 C (scripts/gmid.py)", fontsize=8)
         fig.tight_layout()
-        os.makedirs("docs", exist_ok=True)
-        fig.savefig("docs/gmid.png", dpi=90)
-        print("wrote docs/gmid.png")
+        os.makedirs("doc", exist_ok=True)
+        fig.savefig("doc/gmid.png", dpi=90)
+        print("wrote doc/gmid.png")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The datasheet's curves, from the run folders that signoff leaves under build/signoff.
 
-  docs/trim.png  imbalance at 2.4 GHz against trim code, each corner (trim bench, HALF off)
-  docs/cal.png   trim code against time at tt: the first calibration, then a wake after a
+  doc/trim.png  imbalance at 2.4 GHz against trim code, each corner (trim bench, HALF off)
+  doc/cal.png   trim code against time at tt: the first calibration, then a wake after a
                  one-clock RSTN pulse (wake bench), with DONE
 
 Reads build/signoff/<RUN>/spec/<bench>/<corner>/ (RUN: a `signoff run` folder such as
@@ -74,7 +74,7 @@ def main():
         sys.exit("plots: no trim run found")
     ax.axhline(0, color="k", lw=0.5)
     finish(fig, ax, "trim code (HALF off)", "imbalance |OUTN|/|OUTP| (dB)",
-           "Imbalance at 2.4 GHz against code, schematic (trim bench)", "docs/trim.png")
+           "Imbalance at 2.4 GHz against code, schematic (trim bench)", "doc/trim.png")
 
     # the wake bench holds the first calibration from power-up, then a one-clock RSTN pulse
     # after DONE and the second calibration; the cal bench is its first part
@@ -86,7 +86,7 @@ def main():
     ax.plot(t * 1e6, code, label="trim code")
     ax.plot(t * 1e6, done * 2, "--", lw=0.8, label="DONE (2 = high)")
     finish(fig, ax, "time (us)", "trim code",
-           "Calibration from power-up, then a wake, tt, schematic (wake bench)", "docs/cal.png")
+           "Calibration from power-up, then a wake, tt, schematic (wake bench)", "doc/cal.png")
 
 
 if __name__ == "__main__":

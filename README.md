@@ -104,7 +104,7 @@ On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator and `signo
                  # with eight runs sharing the cores, signoff sim of 2026-12-25)
     make test    # set-up, then the tests of the measurement code
 
-Others: `make tables` (gm/ID and delay tables into `build/tables`, `docs/gmid.png`),
+Others: `make tables` (gm/ID and delay tables into `build/tables`, `doc/gmid.png`),
 `make signoff` (every configuration in `signoff/`), `.ci/run` (the whole CI: 49 minutes
 on this machine's 8 cores, on a clean clone of commit b3a8fac, 2026-12-25; over the 30 minutes
 aimed at: `cal` at four corners and 16 mismatch samples and `wake` at four corners take most
@@ -117,8 +117,8 @@ of it, with 7 ps steps).
 `balun_top` assembles the IP) · `rtl/` the calibration logic and its d_cosim wrapper ·
 `benches/` ngspice decks and their scripts · `scripts/` gm/ID, delay and trim-width generators ·
 `signoff/` configuration, locked limits, `pending` · `tests/` measurement tests, cases, planted
-faults · `docs/` datasheet, review table, design notes, plots.
+faults · `doc/` datasheet, review table, design notes, plots.
 
-Documents: `docs/datasheet.md`, `docs/review.md` (design-review findings R1 to R11 and the runs
-that cover them), `docs/design-notes.md` (failures met and their fixes),
+Documents: `doc/datasheet.md`, `doc/review.md` (design-review findings R1 to R11 and the runs
+that cover them), `doc/design-notes.md` (failures met and their fixes),
 `doc/design_review.rst` (cases from a second review of the plan).

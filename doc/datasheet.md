@@ -52,7 +52,7 @@ otherwise; corners are those of `signoff/balun.limits.toml`.
 Offsets, 30 fixed-seed mismatch samples at tt (`detcmp`): detector pair σ 6.1 mV at 88 mV and
 8.3 mV at 60 mV, comparator σ 11 mV referred to amplitude (4.4 mV at its pins), together
 12.1 mV: four to nine times their budgets, so the imbalance after calibration over mismatch
-misses 1.0 dB (listed in `signoff/pending`; the cause is in `docs/design-notes.md`).
+misses 1.0 dB (listed in `signoff/pending`; the cause is in `doc/design-notes.md`).
 
 Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off
 and the detector pair powered down, as in operation after a calibration (ngspice has no
@@ -68,15 +68,15 @@ architecture budgets, which holds at tt only.
 
 ![Imbalance against trim code](trim.png)
 
-`docs/trim.png`: imbalance at 2.4 GHz against code at each corner (`trim`, HALF off), made by
+`doc/trim.png`: imbalance at 2.4 GHz against code at each corner (`trim`, HALF off), made by
 `scripts/plots.py` from the sign-off run's folders.
 
 ![Calibration at tt](cal.png)
 
-`docs/cal.png`: the trim code during the first calibration from power-up and during a wake
+`doc/cal.png`: the trim code during the first calibration from power-up and during a wake
 after a one-clock RSTN pulse (`wake`, tt), made by `scripts/plots.py`.
 
 ![gm/ID of the kit's devices](gmid.png)
 
-`docs/gmid.png`: gm/ID curves of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the lengths the
+`doc/gmid.png`: gm/ID curves of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the lengths the
 cells use, from `scripts/gmid.py --plot` (kit models, tt, 27 °C).
