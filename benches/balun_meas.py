@@ -10,6 +10,7 @@ be measured prints no figure and fails, never a zero.
   crossing()      time a waveform first crosses a level in one direction
   mean_current()  mean current between two times, from the cumulative supply charge
   thermometer_code()  number of trim lines high, with a check that they form a thermometer
+  search_end()    code a search ends on, from its last trial code and the comparator's Q
   trim_figures()  span and largest |step| of imbalance over the codes 0..31
 """
 import math
@@ -122,6 +123,17 @@ def thermometer_code(levels, vdd):
     if not np.all(hi[:n]) or np.any(hi[n:]):
         raise MeasureError("trim lines are not a thermometer")
     return n
+
+
+def search_end(trial_code, q_level, vdd, swapped):
+    """Code a search ends on: its last trial code (bit 0 set) less one when the last decision
+    was "too high": Q = 1 (OUTN larger) with SWAP low, Q = 0 with SWAP high (inverted)."""
+    if trial_code % 2 != 1 or not 1 <= trial_code <= 31:
+        raise MeasureError(f"{trial_code} is no last trial code of a search")
+    if abs(q_level - vdd / 2) < 0.1 * vdd:
+        raise MeasureError("Q sits between the levels")
+    too_high = (q_level > vdd / 2) != bool(swapped)
+    return trial_code - int(too_high)
 
 
 def trim_figures(codes, imb):

@@ -6,7 +6,9 @@
   idd_cal_ma        mean supply current of the IP over that interval (from the charge)
   gain_p_db, gain_n_db, imbalance_db, phase_deg, phase_err_deg
                     24 whole RF cycles from 100 ns after DONE, against the RFIN pin
-  code              the trim code then, counted from the thermometer lines
+  code, half        the trim code then, counted from the thermometer lines, and HALF (0 or 1)
+  code_a, code_b    the codes searches A and B ended on (last trial code and Q, 5 ns before
+                    SWAP rises and before DONE rises)
 """
 import math
 import os
@@ -29,7 +31,7 @@ def window(path, t0):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    s = m.read_table(os.path.join(run, "cal_slow.txt"), 36)
+    s = m.read_table(os.path.join(run, "cal_slow.txt"), 39)
     t, vdd, rstn, done, q = s[:, 0], s[:, 1], s[:, 2], s[:, 3], s[:, 4]
     vh = vdd[-1] / 2
     # the last release of reset, and the DONE that follows it
@@ -63,6 +65,12 @@ def main():
     if i >= len(t):
         raise m.MeasureError("no trim levels at the window")
     print(f"code = {m.thermometer_code(s[i, 5:36], vdd[i])}")
+    print(f"half = {int(s[i, 38] > vdd[i] / 2)}")
+    t_swap = m.crossing(t, s[:, 36], vh, rising=True, after=t_rst)
+    for name, t_end, swapped in (("code_a", t_swap, False), ("code_b", t_done, True)):
+        j = int(np.searchsorted(t, t_end - 5e-9))
+        trial = m.thermometer_code(s[j, 5:36], vdd[j])
+        print(f"{name} = {m.search_end(trial, s[j, 37], vdd[j], swapped)}")
     return 0
 
 

@@ -15,6 +15,10 @@ XCORE VDD 0 G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T1
 XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 VEN EN 0 0
 VHALF HALF 0 0
+* routes of balun_top, estimated
+CwN OUTN 0 15f
+CwP OUTP 0 15f
+CwG G 0 4f
 XLP OUTP VDD 0 mixer_load
 XLN OUTN VDD 0 mixer_load
 * reset code: T0..T15 on

@@ -4,7 +4,8 @@ trim: the RF path at 2.4 GHz at each of the 32 trim codes
 * Writes trim_codes.txt (code, OUTP, OUTN, RFIN phasors at 2.4 GHz and at 10 MHz) and
 * trim_array.txt (admittance of the trim array alone, all branches off and all on);
 * benches/trim_post.py turns them into span_db, step_max_db, core_ma and the gains and phase
-* at the code nearest balance; trim_onoff.txt (OUTP, OUTN at code 16, detectors off, then on).
+* at the code nearest balance; trim_onoff.txt (OUTP, OUTN at code 16, detectors off, then on);
+* trim_half.txt (code 16 with HALF on, detectors off).
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -22,6 +23,10 @@ XCORE VDDC 0 G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T
 XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 VEN EN 0 0
 VHALF HALF 0 0
+* routes of balun_top, estimated
+CwN OUTN 0 15f
+CwP OUTP 0 15f
+CwG G 0 4f
 XLP OUTP VDD 0 mixer_load
 XLN OUTN VDD 0 mixer_load
 VT0 T0 0 0
@@ -145,6 +150,14 @@ let pi = imag(v(outp))
 let nr = real(v(outn))
 let ni = imag(v(outn))
 wrdata trim_onoff.txt pr pi nr ni
+alter vhalf dc = $vddval
+ac lin 1 2.4e9 2.4e9
+let pr = real(v(outp))
+let pi = imag(v(outp))
+let nr = real(v(outn))
+let ni = imag(v(outn))
+wrdata trim_half.txt pr pi nr ni
+alter vhalf dc = 0
 alter ven dc = $vddval
 ac lin 1 2.4e9 2.4e9
 let pr = real(v(outp))

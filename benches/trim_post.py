@@ -6,8 +6,9 @@ code nearest balance and, at that code, gain_p_db, gain_n_db (against the RFIN p
 phase_deg; span_10m_db (the same array at 10 MHz), array_off_re_pct (real admittance of the
 trim array with every branch off, in per cent of its conductance with every branch on) and
 array_off_c_ff (its capacitance, all off); det_onoff_db, the imbalance at code 16 with the
-detectors on minus off (small signal). No span or step is printed when the core current
-is under 1 mA (a core that did not bias is not a trim).
+detectors on minus off (small signal); half_step_db, the imbalance at code 16 with HALF on
+minus off, and half_ratio, that over the step from code 16 to 17. No span or step is printed
+when the core current is under 1 mA (a core that did not bias is not a trim).
 """
 import math
 import os
@@ -52,6 +53,12 @@ def main():
         raise m.MeasureError("trim_onoff.txt: want the detectors off, then on")
     imb_oo = [m.imbalance_db(r[3] + 1j * r[4], r[1] + 1j * r[2]) for r in oo]
     print(f"det_onoff_db = {imb_oo[1] - imb_oo[0]:.4f}")
+    h = m.read_table(os.path.join(run, "trim_half.txt"), 5)
+    if len(h) != 1:
+        raise m.MeasureError("trim_half.txt: want code 16 with HALF on")
+    half = m.imbalance_db(h[0, 3] + 1j * h[0, 4], h[0, 1] + 1j * h[0, 2]) - imb_oo[0]
+    print(f"half_step_db = {half:.4f}")
+    print(f"half_ratio = {half / (imb[17] - imb[16]):.3f}")
     y = m.read_table(os.path.join(run, "trim_array.txt"), 3)
     if len(y) != 2:
         raise m.MeasureError("trim_array.txt: want the all-off and the all-on admittance")

@@ -1,27 +1,26 @@
-wake: a second calibration after a one-clock RSTN pulse following the first
-* The figures are those of the second calibration: its time, current and imbalance.
-* Writes cal_slow.txt (1 ns grid: time, VDD, RSTN, DONE, the charge drawn from VDD, T0..T30)
-* and the RF windows cal_pre.txt (before RSTN rises) and cal_post.txt (from 95 ns after the
-* last DONE rise to the end); benches/cal_post.py prints the figures.
+wake: a second calibration after a one-clock RSTN pulse that follows the first (benches/cal_post.py)
 .param vdd=1.8
-* Steps of at most 7 ps (60 a 2.4 GHz cycle) with Gear integration. A maximum step that
-* divides the bench's and the bridges' delays and edges (10 ps: clock edges, the 300 ps
-* d_cosim delay, 100 ps bridge edges) stopped runs at clock edges with "timestep too small"
-* (tt, ss_cold, ss_hot; trapezoidal too); 8 ps and 7 ps ran through at ss_cold and ss_hot
-.option method=gear
 .include benches/cal_fixture.spice
-* RSTN released at 0.5 us; after the first DONE (~2.25 us) it goes low for one clock
-* (2.39 to 2.44 us), so the detectors restart from powered down
-VRS RSS 0 PWL(0 0 500n 0 501n {vdd} 2390n {vdd} 2391n 0 2440n 0 2441n {vdd})
 
+* RESET
+* released at 0.5 us; first DONE near 2.38 us; low for one clock, 2.49 to 2.54 us, so the
+* detectors restart from off; second DONE near 4.42 us
+VRS RSS 0 PWL(0 0 500n 0 501n {vdd} 2490n {vdd} 2491n 0 2540n 0 2541n {vdd})
+
+* ANALYSIS
+* steps <= 23 ps, Gear: a step that divides the clock edges, the 300 ps d_cosim delay and the
+* 100 ps bridge edges (10 ps) stopped runs at clock edges with "timestep too small"; 23 ps
+* is within 0.01 dB and 0.2 deg of 7 ps at tt in a third of the time (doc/design-notes.md)
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
-save v(vdd) v(rstn) v(done) i(vdd) v(outp) v(outn) v(rfin) v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30)
-tran 1n 4.3u 0 7p
+save v(vdd) v(rstn) v(done) i(vdd) v(outp) v(outn) v(rfin) v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30) v(xtop.swap) v(xtop.q) v(xtop.half)
+tran 1n 4.6u 0 23p
 let qdd = integ(-i(vdd))
 let vh = v(vdd)[length(time)-1]/2
 meas tran tdone when v(done)=$&vh rise=last
+* windows: 24 cycles before RSTN rises; from 95 ns after the last DONE to the end
 let ipre1 = mean(time lt 470n)*length(time)
 let ipre2 = mean(time lt 495n)*length(time)
 let ipost = mean(time lt (tdone+95n))*length(time)
@@ -34,6 +33,7 @@ let wt = time[$&ipost,$&iend]
 let wp = v(outp)[$&ipost,$&iend]
 let wn = v(outn)[$&ipost,$&iend]
 let wr = v(rfin)[$&ipost,$&iend]
+* each window into a plot of its own, on its own time axis
 set tranplot = $curplot
 setplot new
 let pt = {$tranplot}.pt
@@ -50,7 +50,8 @@ let wr = {$tranplot}.wr
 setscale wt
 wrdata cal_post.txt wp wn wr
 setplot $tranplot
-linearize v(vdd) v(rstn) v(done) qdd v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30)
-wrdata cal_slow.txt v(vdd) v(rstn) v(done) qdd v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30)
+* slow lines on a 1 ns grid
+linearize v(vdd) v(rstn) v(done) qdd v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30) v(xtop.swap) v(xtop.q) v(xtop.half)
+wrdata cal_slow.txt v(vdd) v(rstn) v(done) qdd v(xtop.t0) v(xtop.t1) v(xtop.t2) v(xtop.t3) v(xtop.t4) v(xtop.t5) v(xtop.t6) v(xtop.t7) v(xtop.t8) v(xtop.t9) v(xtop.t10) v(xtop.t11) v(xtop.t12) v(xtop.t13) v(xtop.t14) v(xtop.t15) v(xtop.t16) v(xtop.t17) v(xtop.t18) v(xtop.t19) v(xtop.t20) v(xtop.t21) v(xtop.t22) v(xtop.t23) v(xtop.t24) v(xtop.t25) v(xtop.t26) v(xtop.t27) v(xtop.t28) v(xtop.t29) v(xtop.t30) v(xtop.swap) v(xtop.q) v(xtop.half)
 .endc
 .end

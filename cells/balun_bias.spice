@@ -23,15 +23,22 @@ XMSP X VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.
 XMSN X NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSI PG X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- replica of M1 sets VG ----
-* mirror 10.6 : 1 from I_REF -> 211 uA = 5.0 mA / 22, less the replica's channel-length error
-XMPR VG PG VDD VDD sky130_fd_pr__pfet_01v8 w=268.75 l=0.5 nf=43 ad=77.9 as=77.9 pd=562.5
-+ ps=562.5
+* mirror 10.6 : 1 from I_REF -> 5.0 mA / 22 in the replica, less M1's channel-length gain
+XMPR VG PG VDD VDD sky130_fd_pr__pfet_01v8 w=264.2 l=0.5 nf=43 ad=76.6 as=76.6 pd=553.3
++ ps=553.3
 * replica: one finger of M1 (w=5 l=0.15), diode-connected
 XMR VG VG SR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* its source load: 22 x R2 at the reset code, built like a trim branch: res_high_po of the
-* trim's length (4.5 um, 990 ohm, 90 %) and an always-on switch at the VSS end (110 ohm, 10 %)
-XRR SR SW VSS sky130_fd_pr__res_high_po w=1.88 l=4.5
-XMRS SW VDD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* its source load: 22 x R2 at the reset code, built as R2M is (unit strips and a switch at the
+* trim's share), so VG tracks the core over the resistor corner and R_on
+* ---- begin typed out
+* typed out by scripts/trim_widths.py --part replica: W_U = 0.35 um, unit strip 2.959 um (3907 ohm), switch share 0.12
+* source load: 4 unit strips and a switch, 1110 ohm
+XRR_1 SR SW VSS sky130_fd_pr__res_high_po w=0.35 l=2.959
+XRR_2 SR SW VSS sky130_fd_pr__res_high_po w=0.35 l=2.959
+XRR_3 SR SW VSS sky130_fd_pr__res_high_po w=0.35 l=2.959
+XRR_4 SR SW VSS sky130_fd_pr__res_high_po w=0.35 l=2.959
+XMRS SW VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.065 l=0.15 nf=7 ad=1.005 as=1.005 pd=9.251 ps=9.251
+* ---- end typed out
 * ---- bias tee ----
 * R_G 5 kohm: its noise at G is 50/5k = 1 % of the 50 ohm source's (limit 2 %); with C_IN
 * the time constant is ~28 ns (~36 ns at ss, res and cap high), 1 % in ~0.17 us

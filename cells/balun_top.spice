@@ -1,22 +1,23 @@
-* balun_top: the whole IP, the parent of the five analog blocks, the kit-cell interface and
-* the co-simulated calibration logic. Included by the decks, never listed as a cell.
-* The deck defines the logic's d_cosim model card balun_cal_vl at top level (the path of the
-* Verilator library build/rtl/balun_cal.so, from $ROOT).
-*   RFIN  -> bias tee (balun_bias) -> G of balun_core -> OUTN (inverted), OUTP (in phase)
-*   OUTP, OUTN -> balun_det (INP = OUTP -> DP, INN = OUTN -> DN) -> balun_cmp (INP = DN,
-*   INN = DP: Q = 1 when OUTN is larger) -> balun_logic -> T0..T30, HALF, CMP_CLK, DET_EN
 .subckt balun_top VDD VSS RFIN OUTP OUTN CLK RSTN DONE
+* parent of the five blocks and the logic; decks .include it and define balun_cal_vl
+
+* BLOCKS
 XBIAS VDD VSS RFIN G NB VDB balun_bias
 XCORE VDD VSS G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + HALF balun_core
-XDET VDD VSS OUTP OUTN NB VDB DET_EN VSS DP DN balun_det
+XDET VDD VSS OUTP OUTN NB VDB DET_EN SWAP DP DN balun_det
+* DN on INP: Q = 1 when OUTN is larger (SWAP low)
 XCMP VDD VSS DN DP CMP_CLK Q balun_cmp
 XLOGIC VDD VSS CLK RSTN Q T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
-+ HALF CMP_CLK DET_EN DONE balun_logic
-* estimated wire loads (dropped once drawn): the trim lines and HALF run ~150 um from the
-* logic's drivers to the switch row, ~15 fF each; CMP_CLK and DET_EN ~100 um, DP/DN ~50 um
-* (balun_logic also puts ~10 fF on each of these lines for the same routes: the estimate is
-* counted twice, 25 fF a trim line in all, heavier than meant; to be made one with the layout)
++ HALF SWAP CMP_CLK DET_EN DONE balun_logic
+
+* WIRE LOADS
+* estimated, outside the drawn core: OUTN, OUTP ~150 um of wide met2 to the mixer and
+* detector taps; G ~40 um from the bias tee
+CwN OUTN VSS 15f
+CwP OUTP VSS 15f
+CwG G VSS 4f
+* estimated, one per route: trim lines and HALF ~150 um of met2 to the switch row
 CwT0 T0 VSS 15f
 CwT1 T1 VSS 15f
 CwT2 T2 VSS 15f
@@ -49,7 +50,12 @@ CwT28 T28 VSS 15f
 CwT29 T29 VSS 15f
 CwT30 T30 VSS 15f
 CwH HALF VSS 15f
+* ~100 um to the detectors and comparator
 CwCK CMP_CLK VSS 10f
 CwEN DET_EN VSS 10f
+CwSW SWAP VSS 10f
+* ~30 um
 CwQ Q VSS 3f
+* ~50 um to the pin
+CwD DONE VSS 5f
 .ends balun_top

@@ -1,126 +1,110 @@
-* balun_trim: the 5-bit trim on R2, as 31 unary-geometric branches behind a thermometer code
-* plus the half-step branch HALF. Parallel to R2M (in balun_core) at the source output S.
+* R2's trim: 31 thermometer branches and HALF, in parallel with R2M at S.
 *
-*   G(n) = G0*r_0*...*r_(n-1)   code n turns on branches 0 .. n-1, branch k adds G(k)*(r_k-1),
-*                        G0 = 1/R2M = 1/60 ohm; r_k gives 0.0984 dB a code AT 2.4 GHz, the
-*                        centre of the window (span >= 3.0 dB needs >= 0.0968, steps <= 0.100):
-*                        the DC values are pre-distorted by a fit to the core's 2.4 GHz .ac,
-*                        since omega*R2*C2 and off-branch leakage shrink steps by 3-5 %
-*   HALF                 half a step at mid code: off while the detectors run, on
-*                        afterwards, so the truncating search rounds
-* Each branch: one res_high_po (head at S, r0) and one nfet_01v8 switch at the VSS end, so
-* an off branch hangs only its resistor's top-end capacitance on S and its switch's small
-* drain capacitance behind ~4 kohm (omega*R*C < 0.1 at 2.4 GHz, Re(Y) < 1 % of on).
-* Switch width is proportional to branch conductance (R_on = 12 % of every branch, R2M's
-* always-on switch included), so R_on drift over supply and temperature keeps the ratios.
-* Resistors all 4.5 um long (width proportional to conductance), so head and body keep the
-* same share to within a few per cent in every branch (head TC 0, body +514 ppm/K).
-* The smallest branches are 0.40 um wide: segment mismatch (sigma(g) ~2.4 %) is larger
-* than the 0.5 % wanted; the spread of step_max_db over mismatch is to be recorded.
-*
-* The device lines below, between the marks, are typed out by scripts/trim_widths.py
-* (widths solved from the kit model's res_high_po equations); the rest is hand-written.
+* Code n turns on branches 0 .. n-1; branch k adds G0*q^k*(q-1), one equal step of imbalance
+* at 2.4 GHz; HALF is half a step, on after a calibration. Each branch is one res_high_po strip
+* of the unit width and its own length, and an nfet_01v8_lvt switch at the VSS end with the
+* share of the branch that R2M's switch has: two fingers on a shared drain, since the drain
+* capacitance behind an off branch's strip is what it still conducts at 2.4 GHz.
 .subckt balun_trim S VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF
+* BRANCHES
 * ---- begin typed out
-* typed out by scripts/trim_widths.py --part trim: 0.0984 dB a code at 2.4 GHz, R2M = 60.0 ohm, switch share 0.12, L = 4.5 um
-* B0: G = 0.19939 mS, resistor 4413.5 ohm, switch 12 % of the branch
-XRB0 S nb0 VSS sky130_fd_pr__res_high_po w=0.425 l=4.5
-XMB0 nb0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.274 l=0.15 nf=1 ad=0.369 as=0.369 pd=3.128 ps=3.128
-* B1: G = 0.20158 mS, resistor 4365.4 ohm, switch 12 % of the branch
-XRB1 S nb1 VSS sky130_fd_pr__res_high_po w=0.429 l=4.5
-XMB1 nb1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.288 l=0.15 nf=1 ad=0.374 as=0.374 pd=3.156 ps=3.156
-* B2: G = 0.20380 mS, resistor 4318.0 ohm, switch 12 % of the branch
-XRB2 S nb2 VSS sky130_fd_pr__res_high_po w=0.434 l=4.5
-XMB2 nb2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.303 l=0.15 nf=1 ad=0.378 as=0.378 pd=3.186 ps=3.186
-* B3: G = 0.20603 mS, resistor 4271.1 ohm, switch 12 % of the branch
-XRB3 S nb3 VSS sky130_fd_pr__res_high_po w=0.438 l=4.5
-XMB3 nb3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.317 l=0.15 nf=1 ad=0.382 as=0.382 pd=3.214 ps=3.214
-* B4: G = 0.20829 mS, resistor 4224.8 ohm, switch 12 % of the branch
-XRB4 S nb4 VSS sky130_fd_pr__res_high_po w=0.443 l=4.5
-XMB4 nb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.331 l=0.15 nf=1 ad=0.386 as=0.386 pd=3.242 ps=3.242
-* B5: G = 0.21058 mS, resistor 4179.0 ohm, switch 12 % of the branch
-XRB5 S nb5 VSS sky130_fd_pr__res_high_po w=0.447 l=4.5
-XMB5 nb5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.346 l=0.15 nf=1 ad=0.39 as=0.39 pd=3.272 ps=3.272
-* B6: G = 0.21288 mS, resistor 4133.8 ohm, switch 12 % of the branch
-XRB6 S nb6 VSS sky130_fd_pr__res_high_po w=0.452 l=4.5
-XMB6 nb6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.361 l=0.15 nf=1 ad=0.395 as=0.395 pd=3.302 ps=3.302
-* B7: G = 0.21521 mS, resistor 4089.1 ohm, switch 12 % of the branch
-XRB7 S nb7 VSS sky130_fd_pr__res_high_po w=0.456 l=4.5
-XMB7 nb7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.376 l=0.15 nf=1 ad=0.399 as=0.399 pd=3.332 ps=3.332
-* B8: G = 0.21756 mS, resistor 4044.9 ohm, switch 12 % of the branch
-XRB8 S nb8 VSS sky130_fd_pr__res_high_po w=0.461 l=4.5
-XMB8 nb8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.391 l=0.15 nf=1 ad=0.403 as=0.403 pd=3.362 ps=3.362
-* B9: G = 0.21993 mS, resistor 4001.2 ohm, switch 12 % of the branch
-XRB9 S nb9 VSS sky130_fd_pr__res_high_po w=0.466 l=4.5
-XMB9 nb9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.406 l=0.15 nf=1 ad=0.408 as=0.408 pd=3.392 ps=3.392
-* B10: G = 0.22233 mS, resistor 3958.0 ohm, switch 12 % of the branch
-XRB10 S nb10 VSS sky130_fd_pr__res_high_po w=0.471 l=4.5
-XMB10 nb10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=1.421 l=0.15 nf=1 ad=0.412 as=0.412 pd=3.422 ps=3.422
-* B11: G = 0.22475 mS, resistor 3915.4 ohm, switch 12 % of the branch
-XRB11 S nb11 VSS sky130_fd_pr__res_high_po w=0.475 l=4.5
-XMB11 nb11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=1.437 l=0.15 nf=1 ad=0.417 as=0.417 pd=3.454 ps=3.454
-* B12: G = 0.22720 mS, resistor 3873.2 ohm, switch 12 % of the branch
-XRB12 S nb12 VSS sky130_fd_pr__res_high_po w=0.48 l=4.5
-XMB12 nb12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=1.452 l=0.15 nf=1 ad=0.421 as=0.421 pd=3.484 ps=3.484
-* B13: G = 0.22967 mS, resistor 3831.6 ohm, switch 12 % of the branch
-XRB13 S nb13 VSS sky130_fd_pr__res_high_po w=0.485 l=4.5
-XMB13 nb13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.468 l=0.15 nf=1 ad=0.426 as=0.426 pd=3.516 ps=3.516
-* B14: G = 0.23216 mS, resistor 3790.4 ohm, switch 12 % of the branch
-XRB14 S nb14 VSS sky130_fd_pr__res_high_po w=0.49 l=4.5
-XMB14 nb14 T14 VSS VSS sky130_fd_pr__nfet_01v8 w=1.484 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.548 ps=3.548
-* B15: G = 0.23468 mS, resistor 3749.7 ohm, switch 12 % of the branch
-XRB15 S nb15 VSS sky130_fd_pr__res_high_po w=0.495 l=4.5
-XMB15 nb15 T15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.500 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* B16: G = 0.23723 mS, resistor 3709.5 ohm, switch 12 % of the branch
-XRB16 S nb16 VSS sky130_fd_pr__res_high_po w=0.5 l=4.5
-XMB16 nb16 T16 VSS VSS sky130_fd_pr__nfet_01v8 w=1.516 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.612 ps=3.612
-* B17: G = 0.23980 mS, resistor 3669.8 ohm, switch 12 % of the branch
-XRB17 S nb17 VSS sky130_fd_pr__res_high_po w=0.505 l=4.5
-XMB17 nb17 T17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.533 l=0.15 nf=1 ad=0.445 as=0.445 pd=3.646 ps=3.646
-* B18: G = 0.24239 mS, resistor 3630.5 ohm, switch 12 % of the branch
-XRB18 S nb18 VSS sky130_fd_pr__res_high_po w=0.511 l=4.5
-XMB18 nb18 T18 VSS VSS sky130_fd_pr__nfet_01v8 w=1.549 l=0.15 nf=1 ad=0.449 as=0.449 pd=3.678 ps=3.678
-* B19: G = 0.24501 mS, resistor 3591.6 ohm, switch 12 % of the branch
-XRB19 S nb19 VSS sky130_fd_pr__res_high_po w=0.516 l=4.5
-XMB19 nb19 T19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.566 l=0.15 nf=1 ad=0.454 as=0.454 pd=3.712 ps=3.712
-* B20: G = 0.24766 mS, resistor 3553.3 ohm, switch 12 % of the branch
-XRB20 S nb20 VSS sky130_fd_pr__res_high_po w=0.521 l=4.5
-XMB20 nb20 T20 VSS VSS sky130_fd_pr__nfet_01v8 w=1.583 l=0.15 nf=1 ad=0.459 as=0.459 pd=3.746 ps=3.746
-* B21: G = 0.25033 mS, resistor 3515.3 ohm, switch 12 % of the branch
-XRB21 S nb21 VSS sky130_fd_pr__res_high_po w=0.526 l=4.5
-XMB21 nb21 T21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.600 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* B22: G = 0.25303 mS, resistor 3477.8 ohm, switch 12 % of the branch
-XRB22 S nb22 VSS sky130_fd_pr__res_high_po w=0.532 l=4.5
-XMB22 nb22 T22 VSS VSS sky130_fd_pr__nfet_01v8 w=1.617 l=0.15 nf=1 ad=0.469 as=0.469 pd=3.814 ps=3.814
-* B23: G = 0.25576 mS, resistor 3440.8 ohm, switch 12 % of the branch
-XRB23 S nb23 VSS sky130_fd_pr__res_high_po w=0.537 l=4.5
-XMB23 nb23 T23 VSS VSS sky130_fd_pr__nfet_01v8 w=1.635 l=0.15 nf=1 ad=0.474 as=0.474 pd=3.85 ps=3.85
-* B24: G = 0.25851 mS, resistor 3404.1 ohm, switch 12 % of the branch
-XRB24 S nb24 VSS sky130_fd_pr__res_high_po w=0.543 l=4.5
-XMB24 nb24 T24 VSS VSS sky130_fd_pr__nfet_01v8 w=1.652 l=0.15 nf=1 ad=0.479 as=0.479 pd=3.884 ps=3.884
-* B25: G = 0.26129 mS, resistor 3367.9 ohm, switch 12 % of the branch
-XRB25 S nb25 VSS sky130_fd_pr__res_high_po w=0.548 l=4.5
-XMB25 nb25 T25 VSS VSS sky130_fd_pr__nfet_01v8 w=1.670 l=0.15 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
-* B26: G = 0.26410 mS, resistor 3332.1 ohm, switch 12 % of the branch
-XRB26 S nb26 VSS sky130_fd_pr__res_high_po w=0.554 l=4.5
-XMB26 nb26 T26 VSS VSS sky130_fd_pr__nfet_01v8 w=1.688 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.956 ps=3.956
-* B27: G = 0.26693 mS, resistor 3296.8 ohm, switch 12 % of the branch
-XRB27 S nb27 VSS sky130_fd_pr__res_high_po w=0.559 l=4.5
-XMB27 nb27 T27 VSS VSS sky130_fd_pr__nfet_01v8 w=1.706 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.992 ps=3.992
-* B28: G = 0.26979 mS, resistor 3261.8 ohm, switch 12 % of the branch
-XRB28 S nb28 VSS sky130_fd_pr__res_high_po w=0.565 l=4.5
-XMB28 nb28 T28 VSS VSS sky130_fd_pr__nfet_01v8 w=1.724 l=0.15 nf=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
-* B29: G = 0.27268 mS, resistor 3227.2 ohm, switch 12 % of the branch
-XRB29 S nb29 VSS sky130_fd_pr__res_high_po w=0.571 l=4.5
-XMB29 nb29 T29 VSS VSS sky130_fd_pr__nfet_01v8 w=1.743 l=0.15 nf=1 ad=0.505 as=0.505 pd=4.066 ps=4.066
-* B30: G = 0.27560 mS, resistor 3193.1 ohm, switch 12 % of the branch
-XRB30 S nb30 VSS sky130_fd_pr__res_high_po w=0.577 l=4.5
-XMB30 nb30 T30 VSS VSS sky130_fd_pr__nfet_01v8 w=1.762 l=0.15 nf=1 ad=0.511 as=0.511 pd=4.104 ps=4.104
-* H: G = 0.11827 mS, resistor 7440.8 ohm, switch 12 % of the branch
-XRH S nh VSS sky130_fd_pr__res_high_po w=0.413 l=8.0
-XMH nh HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.756 l=0.15 nf=1 ad=0.219 as=0.219 pd=2.092 ps=2.092
+* typed out by scripts/trim_widths.py --part trim: W_U = 0.35 um, unit strip 2.959 um (3907 ohm), switch share 0.12
+* B0: 0.20941 mS, strip 4202.2 ohm
+XRB0 S nb0 VSS sky130_fd_pr__res_high_po w=0.35 l=3.255
+XMB0 nb0 T0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.440 l=0.15 nf=2 ad=0.209 as=0.418 pd=2.020 ps=4.040
+* B1: 0.21161 mS, strip 4158.6 ohm
+XRB1 S nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.212
+XMB1 nb1 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.453 l=0.15 nf=2 ad=0.211 as=0.421 pd=2.033 ps=4.067
+* B2: 0.21383 mS, strip 4115.4 ohm
+XRB2 S nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.168
+XMB2 nb2 T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.467 l=0.15 nf=2 ad=0.213 as=0.425 pd=2.047 ps=4.094
+* B3: 0.21607 mS, strip 4072.7 ohm
+XRB3 S nb3 VSS sky130_fd_pr__res_high_po w=0.35 l=3.125
+XMB3 nb3 T3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.481 l=0.15 nf=2 ad=0.215 as=0.429 pd=2.061 ps=4.121
+* B4: 0.21834 mS, strip 4030.3 ohm
+XRB4 S nb4 VSS sky130_fd_pr__res_high_po w=0.35 l=3.083
+XMB4 nb4 T4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.494 l=0.15 nf=2 ad=0.217 as=0.433 pd=2.074 ps=4.149
+* B5: 0.22064 mS, strip 3988.4 ohm
+XRB5 S nb5 VSS sky130_fd_pr__res_high_po w=0.35 l=3.040
+XMB5 nb5 T5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.508 l=0.15 nf=2 ad=0.219 as=0.437 pd=2.088 ps=4.177
+* B6: 0.22296 mS, strip 3946.9 ohm
+XRB6 S nb6 VSS sky130_fd_pr__res_high_po w=0.35 l=2.999
+XMB6 nb6 T6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.523 l=0.15 nf=2 ad=0.221 as=0.442 pd=2.103 ps=4.205
+* B7: 0.22531 mS, strip 3905.8 ohm
+XRB7 S nb7 VSS sky130_fd_pr__res_high_po w=0.35 l=2.957
+XMB7 nb7 T7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.537 l=0.15 nf=2 ad=0.223 as=0.446 pd=2.117 ps=4.234
+* B8: 0.22768 mS, strip 3865.0 ohm
+XRB8 S nb8 VSS sky130_fd_pr__res_high_po w=0.35 l=2.916
+XMB8 nb8 T8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.551 l=0.15 nf=2 ad=0.225 as=0.450 pd=2.131 ps=4.263
+* B9: 0.23008 mS, strip 3824.7 ohm
+XRB9 S nb9 VSS sky130_fd_pr__res_high_po w=0.35 l=2.876
+XMB9 nb9 T9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.566 l=0.15 nf=2 ad=0.227 as=0.454 pd=2.146 ps=4.292
+* B10: 0.23251 mS, strip 3784.7 ohm
+XRB10 S nb10 VSS sky130_fd_pr__res_high_po w=0.35 l=2.836
+XMB10 nb10 T10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.581 l=0.15 nf=2 ad=0.229 as=0.458 pd=2.161 ps=4.322
+* B11: 0.23497 mS, strip 3745.2 ohm
+XRB11 S nb11 VSS sky130_fd_pr__res_high_po w=0.35 l=2.796
+XMB11 nb11 T11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.596 l=0.15 nf=2 ad=0.231 as=0.463 pd=2.176 ps=4.352
+* B12: 0.23746 mS, strip 3706.0 ohm
+XRB12 S nb12 VSS sky130_fd_pr__res_high_po w=0.35 l=2.757
+XMB12 nb12 T12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.611 l=0.15 nf=2 ad=0.234 as=0.467 pd=2.191 ps=4.382
+* B13: 0.23997 mS, strip 3667.1 ohm
+XRB13 S nb13 VSS sky130_fd_pr__res_high_po w=0.35 l=2.718
+XMB13 nb13 T13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.626 l=0.15 nf=2 ad=0.236 as=0.472 pd=2.206 ps=4.413
+* B14: 0.24251 mS, strip 3628.6 ohm
+XRB14 S nb14 VSS sky130_fd_pr__res_high_po w=0.35 l=2.679
+XMB14 nb14 T14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.642 l=0.15 nf=2 ad=0.238 as=0.476 pd=2.222 ps=4.444
+* B15: 0.24509 mS, strip 3590.5 ohm
+XRB15 S nb15 VSS sky130_fd_pr__res_high_po w=0.35 l=2.641
+XMB15 nb15 T15 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.658 l=0.15 nf=2 ad=0.240 as=0.481 pd=2.238 ps=4.475
+* B16: 0.24769 mS, strip 3552.8 ohm
+XRB16 S nb16 VSS sky130_fd_pr__res_high_po w=0.35 l=2.603
+XMB16 nb16 T16 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.674 l=0.15 nf=2 ad=0.243 as=0.485 pd=2.254 ps=4.507
+* B17: 0.25033 mS, strip 3515.3 ohm
+XRB17 S nb17 VSS sky130_fd_pr__res_high_po w=0.35 l=2.565
+XMB17 nb17 T17 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.690 l=0.15 nf=2 ad=0.245 as=0.490 pd=2.270 ps=4.539
+* B18: 0.25300 mS, strip 3478.3 ohm
+XRB18 S nb18 VSS sky130_fd_pr__res_high_po w=0.35 l=2.528
+XMB18 nb18 T18 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.706 l=0.15 nf=2 ad=0.247 as=0.495 pd=2.286 ps=4.572
+* B19: 0.25570 mS, strip 3441.5 ohm
+XRB19 S nb19 VSS sky130_fd_pr__res_high_po w=0.35 l=2.491
+XMB19 nb19 T19 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.722 l=0.15 nf=2 ad=0.250 as=0.499 pd=2.302 ps=4.605
+* B20: 0.25844 mS, strip 3405.1 ohm
+XRB20 S nb20 VSS sky130_fd_pr__res_high_po w=0.35 l=2.454
+XMB20 nb20 T20 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.739 l=0.15 nf=2 ad=0.252 as=0.504 pd=2.319 ps=4.638
+* B21: 0.26120 mS, strip 3369.0 ohm
+XRB21 S nb21 VSS sky130_fd_pr__res_high_po w=0.35 l=2.418
+XMB21 nb21 T21 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.756 l=0.15 nf=2 ad=0.255 as=0.509 pd=2.336 ps=4.672
+* B22: 0.26400 mS, strip 3333.3 ohm
+XRB22 S nb22 VSS sky130_fd_pr__res_high_po w=0.35 l=2.382
+XMB22 nb22 T22 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.773 l=0.15 nf=2 ad=0.257 as=0.514 pd=2.353 ps=4.706
+* B23: 0.26684 mS, strip 3297.8 ohm
+XRB23 S nb23 VSS sky130_fd_pr__res_high_po w=0.35 l=2.346
+XMB23 nb23 T23 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.790 l=0.15 nf=2 ad=0.260 as=0.519 pd=2.370 ps=4.741
+* B24: 0.26971 mS, strip 3262.7 ohm
+XRB24 S nb24 VSS sky130_fd_pr__res_high_po w=0.35 l=2.311
+XMB24 nb24 T24 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.808 l=0.15 nf=2 ad=0.262 as=0.524 pd=2.388 ps=4.776
+* B25: 0.27262 mS, strip 3227.9 ohm
+XRB25 S nb25 VSS sky130_fd_pr__res_high_po w=0.35 l=2.276
+XMB25 nb25 T25 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.826 l=0.15 nf=2 ad=0.265 as=0.529 pd=2.406 ps=4.811
+* B26: 0.27556 mS, strip 3193.4 ohm
+XRB26 S nb26 VSS sky130_fd_pr__res_high_po w=0.35 l=2.241
+XMB26 nb26 T26 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.844 l=0.15 nf=2 ad=0.267 as=0.535 pd=2.424 ps=4.847
+* B27: 0.27855 mS, strip 3159.3 ohm
+XRB27 S nb27 VSS sky130_fd_pr__res_high_po w=0.35 l=2.207
+XMB27 nb27 T27 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.862 l=0.15 nf=2 ad=0.270 as=0.540 pd=2.442 ps=4.884
+* B28: 0.28157 mS, strip 3125.4 ohm
+XRB28 S nb28 VSS sky130_fd_pr__res_high_po w=0.35 l=2.173
+XMB28 nb28 T28 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.880 l=0.15 nf=2 ad=0.273 as=0.545 pd=2.460 ps=4.921
+* B29: 0.28463 mS, strip 3091.8 ohm
+XRB29 S nb29 VSS sky130_fd_pr__res_high_po w=0.35 l=2.139
+XMB29 nb29 T29 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.899 l=0.15 nf=2 ad=0.275 as=0.551 pd=2.479 ps=4.958
+* B30: 0.28772 mS, strip 3058.5 ohm
+XRB30 S nb30 VSS sky130_fd_pr__res_high_po w=0.35 l=2.106
+XMB30 nb30 T30 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.918 l=0.15 nf=2 ad=0.278 as=0.556 pd=2.498 ps=4.996
+* H: 0.12347 mS, strip 7127.1 ohm
+XRH S nh VSS sky130_fd_pr__res_high_po w=0.35 l=6.195
+XMH nh HALF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.834 l=0.15 nf=1 ad=0.242 as=0.242 pd=2.249 ps=2.249
 * ---- end typed out
-* estimated wire loads: the array's common rail to S (~60 um of met1/met2 over field)
-CwS S VSS 6f
 .ends balun_trim

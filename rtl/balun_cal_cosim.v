@@ -7,7 +7,7 @@
 // the order written here. So the wrapper has one input vector and as few output
 // vectors as work, each of a different width class:
 //   din  [2:0]  = {Q, RSTN, CLK}                       8-bit class
-//   dctl [3:0]  = {DONE, DET_EN, HALF, CMP_CLK}        8-bit class, after din
+//   dctl [4:0]  = {SWAP, DONE, DET_EN, HALF, CMP_CLK}  8-bit class, after din
 //   dtrm [30:0] = T[30:0]                              32-bit class, last
 // The trim lines cannot share one vector with the control lines: the shim
 // that ngspice compiles in builds its bit masks as (1 << i) on an int, so a port
@@ -16,12 +16,12 @@
 // writes, and the build fails if it differs.
 // The d_cosim instance lists each vector MSB first:
 //   inputs  Q RSTN CLK
-//   outputs DONE DET_EN HALF CMP_CLK T30 ... T0
+//   outputs SWAP DONE DET_EN HALF CMP_CLK T30 ... T0
 // CODE is not brought out: the analog side needs the thermometer only.
 
 module balun_cal_cosim (
     input  wire [2:0]  din,
-    output wire [3:0]  dctl,
+    output wire [4:0]  dctl,
     output wire [30:0] dtrm
 );
 
@@ -33,6 +33,7 @@ module balun_cal_cosim (
       .Q       (din[2]),
       .T       (dtrm),
       .HALF    (dctl[1]),
+      .SWAP    (dctl[4]),
       .CMP_CLK (dctl[0]),
       .DET_EN  (dctl[2]),
       .DONE    (dctl[3]),

@@ -27,7 +27,7 @@ build/rtl/balun_cal.so: $(RTL_SRC) rtl/rtl.mk
 	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,din,2,0)' \
 	    | diff - $(RTL_OBJ)/inputs.h \
 	    || { echo "rtl.mk: d_cosim input order differs from cells/balun_logic.spice"; exit 1; }
-	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,dctl,3,0)' 'VL_DATA(,dtrm,30,0)' \
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,dctl,4,0)' 'VL_DATA(,dtrm,30,0)' \
 	    | diff - $(RTL_OBJ)/outputs.h \
 	    || { echo "rtl.mk: d_cosim output order differs from cells/balun_logic.spice"; exit 1; }
 	cp $(RTL_WORK)/balun_cal_cosim.so $@

@@ -2,8 +2,8 @@
 """The datasheet's curves, from the run folders that signoff leaves under build/signoff.
 
   doc/trim.png  imbalance at 2.4 GHz against trim code, each corner (trim bench, HALF off)
-  doc/cal.png   trim code against time at tt: the first calibration, then a wake after a
-                 one-clock RSTN pulse (wake bench), with DONE
+  doc/cal.png   trim code against time at tt: the first calibration (searches A and B),
+                 then a wake after a one-clock RSTN pulse (wake bench), with SWAP and DONE
 
 Reads build/signoff/<RUN>/spec/<bench>/<corner>/ (RUN: a `signoff run` folder such as
 balun, or a `signoff sim` folder such as balun.sim.trim). Every figure is schematic.
@@ -33,10 +33,10 @@ def find(run, bench, corner, name):
 
 
 def code_trace(path):
-    d = m.read_table(path, 36)
-    t, vdd, done = d[:, 0], d[:, 1], d[:, 3]
+    d = m.read_table(path, 39)
+    t, vdd, done, swap, half = d[:, 0], d[:, 1], d[:, 3], d[:, 36], d[:, 38]
     hi = d[:, 5:36] > (vdd[:, None] / 2)
-    return t, hi.sum(axis=1), done > vdd / 2
+    return t, hi.sum(axis=1) + 0.5 * (half > vdd / 2), done > vdd / 2, swap > vdd / 2
 
 
 def finish(fig, ax, xlabel, ylabel, title, path):
@@ -82,8 +82,9 @@ def main():
     p = find(a.run, "wake", "tt", "cal_slow.txt")
     if p is None:
         sys.exit("plots: no wake run at tt")
-    t, code, done = code_trace(p)
-    ax.plot(t * 1e6, code, label="trim code")
+    t, code, done, swap = code_trace(p)
+    ax.plot(t * 1e6, code, label="trim code (+ HALF as 0.5)")
+    ax.plot(t * 1e6, swap * 4, ":", lw=0.8, label="SWAP (4 = high, search B)")
     ax.plot(t * 1e6, done * 2, "--", lw=0.8, label="DONE (2 = high)")
     finish(fig, ax, "time (us)", "trim code",
            "Calibration from power-up, then a wake, tt, schematic (wake bench)", "doc/cal.png")

@@ -119,3 +119,20 @@ def test_thermometer_code():
         m.thermometer_code(bad, 1.8)
     with pytest.raises(m.MeasureError):
         m.thermometer_code(lv[:30], 1.8)
+
+
+def test_search_end_both_states():
+    # last trial 17: Q = 1 with SWAP low means too high -> 16; SWAP high inverts it
+    assert m.search_end(17, 1.8, 1.8, swapped=False) == 16
+    assert m.search_end(17, 0.0, 1.8, swapped=False) == 17
+    assert m.search_end(17, 1.8, 1.8, swapped=True) == 17
+    assert m.search_end(17, 0.0, 1.8, swapped=True) == 16
+    assert m.search_end(1, 1.62, 1.62, swapped=False) == 0
+    assert m.search_end(31, 0.0, 1.62, swapped=False) == 31
+
+
+def test_search_end_refuses_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.search_end(16, 1.8, 1.8, swapped=False)      # bit 0 not on trial
+    with pytest.raises(m.MeasureError):
+        m.search_end(17, 0.9, 1.8, swapped=False)      # Q undecided

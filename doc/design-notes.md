@@ -19,16 +19,59 @@ branch, Re(Y) of the array with every branch off was 1.04 % of all-on at tt (`tr
 `array_off_re_pct`), over the 1 % budget of review finding R1. Cause: the wider switch's drain
 capacitance behind the branch resistor. Fix: switch at the VSS end sized for a 12 % share
 (narrower, less capacitance), the 12 % share kept in every branch and in R2M's always-on switch so
-that drift of R_on keeps the ratios; 0.77 % at tt. Still open at the slow corners (1.06 % at
-ss_cold, 1.31 % at ss_hot): listed in `signoff/pending`.
+that drift of R_on keeps the ratios; 0.77 % at tt, still 1.06 % at ss_cold and 1.31 % at ss_hot.
+Then nfet_01v8_lvt switches (less width for the same R_on) with two fingers on a shared drain:
+0.20 to 0.53 % at the corners and crossings (`trim`, schematic array).
 
 **The half-step branch at the array's length.** HALF at L = 4.5 µm came out under the kit's
 minimum width for its 8 kΩ; it is drawn at L = 8 µm (w = 0.413), the one branch whose head share
 differs, which is harmless for a branch that is on or off for the whole of a calibration.
 
-**Span under 3.0 dB at ss_hot.** 2.959 dB at ss_hot against 3.020 at tt (`trim`). Cause: the
-switches' R_on rises at 1.62 V and 85 °C, and the res_high_po head (TC 0) is a different share of
-each branch; the 12 % share keeps the ratios only to first order. Open, listed with its figure.
+**Span under 3.0 dB at ss_hot.** 2.959 dB at ss_hot against 3.020 at tt (`trim`, schematic,
+first cut). Cause: the switches' R_on rises at 1.62 V and 85 °C, and the res_high_po head (TC 0) is
+a different share of each branch; the 12 % share keeps the ratios only to first order. Fix: every
+resistor from strips of one width (0.35 µm), R1 and R2M from one unit strip, nfet_01v8_lvt
+switches, and a pfet in R1's leg with the switches' share (below); met on the schematic at the
+four corners and the `at` crossings (span ≥ 3.007 dB).
+
+**R1 did not follow the switches.** With the branches' 12 % switch share and none in R1, R1/R2
+moved with R_on over supply and temperature, and the balance code with it. Fix: a pfet
+(XMPT, gate at VSS) in R1's leg takes the same share of R1. The drift runs below show what is
+left: its part of the balance is +0.27 dB at ss cold and hot alike, the switches' +0.01 dB cold
+and −0.48 dB hot, so a pfet does not track lvt nfets over temperature; the balance stays within
+codes 13 to 18 at the corners (`trim`, extracted core) and 12 to 18 at the crossings (schematic).
+
+**The trim's drift, term by term (R13).** One `.ac` copy a cause, the rest frozen at tt
+(`benches/trim_drift.sp`, `make trim-drift`; schematic cells as they stood before the last refit
+of C0..C2, switches 1.415 to 1.881 µm): span 3.102 (ss hot, 1.98 V) to 3.178 dB (ff hot, 1.62 V)
+over tt, three corners and seven crossings, spread 0.076 dB (2.4 %). Shares of that drift: loads,
+detector and wires through ω·R2·C2 30 %; switch capacitance in C2 23 %; off branches' conduction
+14 % (Re Y 0.20 to 0.55 %); R1's pfet 13 % (its R_on follows the core current that the code
+moves); M1's and the strips' capacitance 7 %; R_on 10 %; head −2 %. The 12 % share holds the DC
+ratio (R_on ≤ 0.008 dB, head ≤ 0.002 dB); the frequency terms make 99 % of the spread. On top of
+the spread the step tilt over the codes adds 0.4 to 1.9 %: largest step over smallest mean step
+4.2 % against a window of 3.3 %, so re-centring alone cannot close it.
+
+**The trim's window on the extracted core (open after three attempts).** The drawn core adds
+wiring capacitance at OUTP and at each switch node; the first extraction lost 0.15 dB of span
+against the schematic. Attempt 1: C0..C2 refitted on the extracted tt run: span 3.054 tt, 2.980
+ss_hot (miss), step 0.1005 at ff_hot (miss); the mean step moves 4.0 % over the corners against a
+window of ~2.7 %. Attempt 2: the layout cut (switches 0.27 µm apart, sources' met1 back to their
+feet, OUTP rail at the least metal that keeps 0.1 Ω) and a refit: spread 3.9 %; span 2.984
+ss_hot, step 0.1007 ff cold. Attempt 3: a rising tilt over the codes and a re-centring: span
+2.989 ss_hot, step 0.1004 ff cold, both missed by the same small margin. Sensitivities on the
+extracted core show why the cut did little: +0.5 fF on every switch node widens the spread by
+1.0 %, +10 fF on OUTP by only 0.2 %, and each switch node's 0.52 fF to VSS is mostly its
+resistor's head and head metal (the kit's contact), not wiring. The crossbar of the detector
+then loaded the outputs more and widened the spread to 4.7 %. Kept: centred so that the span
+holds everywhere (3.005 dB at ss_hot), the step missing at ff_hot (0.1017 dB, 0.1025 at −40 °C),
+`signoff/pending`. Next: fewer femtofarads on the switch nodes by circuit, the switch at the
+OUTP end or a smaller switch at a larger share, neither built nor run.
+
+**The off-branch row reads the schematic array.** `trim_off_branch` measures Re(Y) of a separate
+`balun_trim` in the deck, which signoff leaves schematic. With the extracted 0.59 fF to VSS added
+on every switch node by hand it reads 0.86 % at tt, 1.27 % at ss_hot and 1.07 % at ss_cold (a
+scratch copy of the deck), over the 1 % budget at both ss corners: listed in `signoff/pending`.
 
 ## Detectors
 
@@ -72,6 +115,38 @@ W·L, which the A nodes' 40 fF capped at 6.4 µm²; the comparator's minimum-siz
 only partly divided by the input pair's gain. Not fixed in this first cut: listed in
 `signoff/pending` with `imbalance_mismatch`, which it decides.
 
+## Layout
+
+**OUTP's capacitance is mostly resistor heads.** Of OUTP's 38 fF to VSS in the extraction, about
+24 fF are the 106 strip heads (about 0.23 fF each, set by the kit's 2.0 µm contact slot); the met1
+rail adds 12 fF and is already the least metal that keeps R2's common path under 0.1 Ω. Adding
+met2 and met3 to the rail raised its capacitance by 4 fF; met1 alone at less width gave 0.16 Ω.
+
+**Switch nodes: capacitance to VSS counts, to neighbours hardly.** The capacitance of a switch
+node to VSS sets the off branch's leak and shrinks every step over the corners; coupling to a
+neighbouring off node does not count, both sitting at OUTP's AC level. Cutting the sources' met1
+back to their feet and narrowing the switch gap to 0.27 µm cut each node's capacitance to VSS by
+13 % (0.596 to 0.520 fF).
+
+**DRC after tightening the switch row.** At 0.27 µm the neighbouring switch feet came 0.23 µm
+apart (met3 needs 0.3) and some sat within 0.4 µm of XMM's wide met3. Fix: such feet are merged.
+After a retype, XMM's wider fingers brought its gate line within 0.14 µm of the tap column's met2;
+the tap stack now stops 0.2 µm below the line.
+
+**Typed-out parts go stale together.** XMM and the bias replica follow the branches' middle
+finger, so every refit changes them; XMM was once left at 143 fingers against the script's 140.
+`scripts/trim_widths.py --write` now replaces the text between each cell's marks, and builds the
+text before it opens the file: a failed generation had emptied a scratch cell.
+
+**A detector cell in flux moves the trim.** Changes to `balun_det` moved the steps by 1.4 % and
+the spread by a point, so every attempt above was compared with the detector cell held fixed, and
+the last refit was made with the detector as committed.
+
+**The wiring resistance that extraction leaves out.** The script prints R1's leg (0.087 Ω) and
+R2's common path (0.083 Ω). Added in series to a copy of the extracted core: span 3.0554 to
+3.0500 dB at tt and 2.9893 to 2.9847 dB at ss_hot, step 0.0995 to 0.0993 dB (attempt 3's cells,
+`trim`, extracted), about −0.17 %, as 0.083 Ω on 50 Ω predicts.
+
 ## Logic and co-simulation
 
 **d_cosim ports.** vlnggen lists the Verilated model's ports grouped by storage width, not in
@@ -97,6 +172,21 @@ ended in "no such vector". Fix: `{$tranplot}.pt`. (2) `cal_post.py` then never e
 for the next RSTN rise from the last one found, `crossing()` returned that same crossing again,
 since it filtered on the sample after the crossing and not on the crossing time. Fix: it
 compares the interpolated crossing times with `after`, and a test finds three edges in turn.
+
+**The RF window ran past the end of the transient.** With two searches DONE moved from 1.73 to
+1.88 µs after reset release, and the window that starts 95 ns after DONE and holds 24 RF cycles
+ended after the 2.4 µs transient. Fix: `cal` runs to 2.6 µs and `wake` to 4.6 µs.
+
+**Search B ran to code 31 with the crossbar not yet wired.** `cal` at tt with the logic's second
+search (Q inverted) but SWAP still unused in `balun_det` ended on code_a 15, code_b 31: with the
+inputs not exchanged the inverted sense drives the search to the rail, as it must. The crossbar
+then gave code_a 15, code_b 16.
+
+**Steps of 23 ps in place of 7 ps.** `cal` at tt on frozen cells: 7 ps took 15.5 min (imbalance
+0.7867 dB, before trim 0.0496, gain_n −4.365 dB, phase 175.16°), 14 ps 7 min (0.7846, 0.0481,
+−4.368, 175.11), 23 ps 4.5 min (0.7776, 0.0427, −4.377, 175.00): within 0.01 dB and 0.2° in a
+third of the time (those runs had SWAP unwired, hence the imbalance). 23 ps divides none of the
+bench's delays and edges. Only tt was compared.
 
 **A planted fault aimed at a row that already misses.** The fault `trim_branch_copied` targets
 `trim_span`, which misses at ss_hot without it, so sign-off cannot count its catch. It stays in,
