@@ -1,4 +1,3 @@
-* Common-source/drain active balun: M1 with R1 at its drain (OUTN) and R2 at its source (OUTP).
 .subckt balun_core VDD VSS G OUTP OUTN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF
 * M1

@@ -1,15 +1,9 @@
-* Each output is coupled once (CA) onto a node at VSS and the crossbar exchanges those nodes
-* there, where an nfet switch has its whole gate drive (0.8 kohm.um); at VDB (0.73-1.26 V
-* over corners) a low-VT pfet at 1.62 V measured 7.6 kohm.um at ss_cold, 15 at ss_hot. Behind
-* the crossbar each node feeds both followers of one detector through equal coupling ratios
-* (CB to the NMOS gate, biased at VDB; CQ to the PMOS gate, biased at VSS), so the DC step
-* of a code change and the charge of a swap reach both gates as one waveform and cancel in
-* DN - DP, as they did when each gate had its own coupling.
-* DN = (HPN + HNP)/2, DP = (HPP + HNN)/2: the 2nd harmonic of the shared current cancels
-* (R6). SWAP high feeds OUTP's node to the followers that serve OUTN when low, and back.
-* EN low: mirrors off, PMOS followers' drains open; couplings and crossbar stay.
-* Sizes in um (.option scale=1e-6).
 .subckt balun_det VDD VSS INP INN NB VDB EN SWAP DP DN
+* the crossbar sits on nodes at VSS, where an nfet has its whole gate drive (at VDB a pfet
+* at 1.62 V measured 7.6 to 15 kohm.um); behind it each node feeds both followers of one
+* detector through equal couplings, so a code's DC step reaches both gates alike and
+* cancels in DN - DP; DN = (HPN + HNP)/2, DP = (HPP + HNN)/2 cancel the 2nd harmonic (R6)
+* sizes in um (.option scale=1e-6)
 
 * ENABLE
 XIEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,12 +1,7 @@
-* R2's trim: 31 thermometer branches and HALF, in parallel with R2M at S.
-*
-* Code n turns on branches 0 .. n-1; branch k adds G0*q^k*(q-1), one equal step of imbalance
-* at 2.4 GHz; HALF is half a step, on after a calibration. Each branch is one res_high_po strip
-* of the unit width and its own length, and an nfet_01v8_lvt switch at the VSS end with the
-* share of the branch that R2M's switch has: two fingers on a shared drain, since the drain
-* capacitance behind an off branch's strip is what it still conducts at 2.4 GHz.
 .subckt balun_trim S VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF
+* code n turns on B0 .. B(n-1), each one equal step at 2.4 GHz; HALF half a step, on after
+* a calibration; switches at the VSS end with R2M's share
 * BRANCHES
 * ---- begin typed out
 * typed out by scripts/trim_widths.py --part trim: W_U = 0.35 um, unit strip 2.959 um (3907 ohm), switch share 0.12

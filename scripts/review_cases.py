@@ -17,7 +17,7 @@ predicts. Writes doc/review-cases.md (generated; failures are recorded, not hidd
   r2m_off                 balance moved by about 0.5 dB (5 codes, R7)
   rstn_at_vdd             RSTN released at 100 ns, as VDD becomes valid (R11)
 
-Usage: python3 scripts/review_cases.py [CASE ...]   (default: all; up to 4 at once)
+Usage: python3 scripts/review_cases.py [-j N] [CASE ...]   (default: all, 4 at once)
 """
 import concurrent.futures
 import math
@@ -62,8 +62,8 @@ def sim(copy, bench):
     line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{bench} tt:")), None)
     if line is None:
         raise RuntimeError(f"{bench} in {copy} printed no figures:\n{r.stdout[-2000:]}")
-    figs = dict(kv.split("=", 1) for kv in line.split(":", 1)[1].replace(" ", "").split(","))
     try:
+        figs = dict(kv.split("=", 1) for kv in line.split(":", 1)[1].replace(" ", "").split(","))
         return {k: float(v) for k, v in figs.items()}
     except ValueError:
         raise RuntimeError(f"{bench} in {copy}: {line}") from None
@@ -169,7 +169,11 @@ def run_case(name, mv_per_code):
 
 
 def main():
-    names = sys.argv[1:] or list(CASES)
+    args = sys.argv[1:]
+    jobs = 4
+    if args[:1] == ["-j"]:
+        jobs, args = int(args[1]), args[2:]
+    names = args or list(CASES)
     for n in names:
         if n not in CASES:
             sys.exit(f"review_cases: no case {n}")
@@ -177,7 +181,7 @@ def main():
     # one code's step of DN - DP at the comparator: detector gain times the amplitude change
     mv_per_code = det["det_gain"] * 88.0 * (10 ** (STEP_DB / 20) - 1)
     results, failed = [], []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(run_case, n, mv_per_code): n for n in names}
         for f in concurrent.futures.as_completed(futs):
             try:
@@ -188,7 +192,8 @@ def main():
     lines = ["# Review cases of the calibration (generated)", "",
              "Written by `scripts/review_cases.py` (`make review-cases`); do not edit. Each case ran",
              "in a test copy of the project under build/review/, with its stimulus planted in the",
-             "copy only; figures are schematic, `signoff sim` of `trim` and `cal` at tt in that copy.",
+             "copy only; `signoff sim` of `trim` and `cal` at tt in that copy: the drawn core extracted, "
+             "the other blocks schematic.",
              f"One code's step of DN - DP at the comparator: {mv_per_code:.3f} mV (`det` at tt:",
              f"det_gain {det['det_gain']:.3f} times 88 mV times one step).", "",
              "| case | planted | balance x (trim) | searches A, B: planned | measured | final code | "
