@@ -6,7 +6,8 @@
                  then a wake after a one-clock RSTN pulse (wake bench), with SWAP and DONE
 
 Reads build/signoff/<RUN>/spec/<bench>/<corner>/ (RUN: a `signoff run` folder such as
-balun, or a `signoff sim` folder such as balun.sim.trim). Every figure is schematic.
+balun, or a `signoff sim` folder such as balun.sim.trim). The core is the drawn core extracted;
+the other blocks are schematic.
 Usage: python3 scripts/plots.py [--run balun]
 """
 import argparse
@@ -74,7 +75,7 @@ def main():
         sys.exit("plots: no trim run found")
     ax.axhline(0, color="k", lw=0.5)
     finish(fig, ax, "trim code (HALF off)", "imbalance |OUTN|/|OUTP| (dB)",
-           "Imbalance at 2.4 GHz against code, schematic (trim bench)", "doc/trim.png")
+           "Imbalance at 2.4 GHz against code, core extracted (trim bench)", "doc/trim.png")
 
     # the wake bench holds the first calibration from power-up, then a one-clock RSTN pulse
     # after DONE and the second calibration; the cal bench is its first part
@@ -87,7 +88,7 @@ def main():
     ax.plot(t * 1e6, swap * 4, ":", lw=0.8, label="SWAP (4 = high, search B)")
     ax.plot(t * 1e6, done * 2, "--", lw=0.8, label="DONE (2 = high)")
     finish(fig, ax, "time (us)", "trim code",
-           "Calibration from power-up, then a wake, tt, schematic (wake bench)", "doc/cal.png")
+           "Calibration from power-up, then a wake, tt, core extracted (wake bench)", "doc/cal.png")
 
 
 if __name__ == "__main__":

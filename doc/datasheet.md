@@ -1,10 +1,11 @@
-# imago-split balun: datasheet (first cut, schematic)
+# imago-split balun: datasheet
 
 Self-calibrating 2.4 GHz common-source/drain active balun, SKY130 (sky130A), 1.62 to 1.98 V,
-−40 to 85 °C. Every figure on this page is **schematic**: the hand-written cells of `cells/` with
-their junction areas and estimated wire loads, kit models, ngspice 45, the logic co-simulated
-through d_cosim. No figure here is from the model (not built yet) or from an extracted layout
-(the core is not drawn yet). Each figure names the run that made it.
+−40 to 85 °C. The RF core and its trim are drawn (`layout/draw_core.py`) and every figure that
+holds the core is **extracted** for the core (Magic's capacitance extraction of the drawn core)
+and **schematic** for the other blocks (hand-written cells with junction areas and estimated wire
+loads); kit models, ngspice 45, the logic co-simulated through d_cosim. No figure here is from
+the model (not built yet). Each figure names the run that made it.
 
 ## Pins
 
@@ -21,6 +22,17 @@ through d_cosim. No figure here is from the model (not built yet) or from an ext
 The calibration needs the 2.4 GHz tone at RFIN while it runs; without it the search still ends
 on time, on an arbitrary code.
 
+## Calibration
+
+At every RSTN rise the logic runs two successive-approximation searches of the 5-bit code,
+three clock cycles a bit: search A with SWAP low, search B with SWAP high (the detectors' inputs
+exchanged by a crossbar) and the comparator's sense inverted. They end on x − e and x + e (x the
+balance, e the chain's offset in codes), and the code is set to their rounded mean: h = cA + cB +
+1, code = h >> 1, HALF = h & 1 (a half-step branch). A search that runs past code 0 or 31 stops
+there; two clipped searches give 16, so the error is bounded by the balance's distance from 16,
+which the trim keeps within 16 ± 4 at every corner. DONE rises 1.875 µs after RSTN rises; the
+detectors and comparator are then off and SWAP low.
+
 ## Results
 
 The table of the sign-off run named in the README (`build/signoff/balun/spec/table.md`) is the
@@ -29,52 +41,70 @@ miss stand in `signoff/pending` with their figures.
 
 ## Blocks and their figures
 
-Figures from `signoff sim signoff/balun.toml BENCH` runs of the present cells unless a row says
-otherwise; corners are those of `signoff/balun.limits.toml`.
+Figures from `signoff sim signoff/balun.toml BENCH` runs of the cells as committed (trim, core
+extracted) or of the detector as committed (det, swap_ac, detcmp; schematic), at the corners of
+`signoff/balun.limits.toml`, unless a row says otherwise.
 
 | block | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| core | M1 current at the reset code after start-up (mA) | 5.06 | 3.35 | 4.50 | 7.43 | `startup` (both ramps alike) |
-| trim | span at 2.4 GHz (dB) | 3.020 | 3.024 | **2.959** | 3.089 | `trim` |
-| trim | largest step (dB) | 0.0976 | 0.0978 | 0.0962 | 0.0998 | `trim` |
-| trim | gains OUTP / OUTN at balance (dB) | −4.93 / −4.90 | −5.02 / −5.03 | −4.91 / −4.90 | −5.24 / −5.29 | `trim` |
-| trim | phase at balance (deg) | 176.81 | 176.99 | 176.71 | 176.45 | `trim` |
-| trim | Re(Y) of the array all off, % of all on | 0.77 | **1.06** | **1.31** | 0.50 | `trim` |
-| detector pair | supply on / off (µA) | 17.2 / 0.25 | 12.2 / 0.24 | 15.4 / 0.32 | 22.2 / 0.26 | `det` |
-| detector pair | gain d(DN−DP)/d(amplitude) at 88 mV | 0.42 | 0.51 | 0.41 | 0.31 | `det` |
-| detector pair | turn-on from off (ns) | 161 | 231 | 200 | 141 | `det` |
-| detector pair | settling, 1.5 dB step (ns) | 73.5 | 93.4 | 96.0 | 59.6 | `det` |
-| detector pair | 8-code DC step, residual at 200 ns (µV) | 2.0 | 3.1 | 3.3 | 0.7 | `det` |
-| comparator | decision at ~2 mV (ns) | 1.02 | 1.98 | 1.50 | 0.74 | `cmp` |
-| comparator | supply, clock low (µA) | 0.0006 | 0.0012 | 0.0023 | 0.19 | `cmp` |
-| detector + comparator | offset σ referred to amplitude, 88 mV (mV) | 12.1 | | | | `detcmp`, 30 samples at tt |
+| core | M1 current at the reset code (mA) | 4.40 | 2.90 | 3.90 | 6.52 | `trim` (operating point), extracted |
+| trim | span at 2.4 GHz (dB) | 3.085 | 3.049 | 3.005 | 3.131 | `trim`, extracted |
+| trim | largest step (dB) | 0.0997 | 0.0990 | 0.0983 | **0.1017** | `trim`, extracted |
+| trim | balance code | 15 | 13 | 18 | 17 | `trim`, extracted |
+| trim | gains OUTP / OUTN at balance (dB) | −4.99 / −5.03 | −5.16 / −5.14 | −5.06 / −5.03 | −5.29 / −5.26 | `trim`, extracted |
+| trim | phase at balance (deg) | 175.67 | 175.36 | 175.01 | 175.38 | `trim`, extracted |
+| trim | Re(Y) of the array all off, % of all on | 0.34 | 0.44 | 0.53 | 0.24 | `trim`, schematic array |
+| detector pair | supply on / off (µA) | 17.0 / 0.34 | 12.1 / 0.32 | 15.2 / 0.43 | 21.7 / 0.36 | `det` |
+| detector pair | gain d(DN−DP)/d(amplitude) at 88 mV | 0.379 | 0.457 | 0.356 | 0.273 | `det` |
+| detector pair | turn-on from off (ns) | 137 | 224 | 169 | 112 | `det` |
+| detector pair | settling, 1.5 dB step (ns) | 65.8 | 84.4 | 86.5 | 53.1 | `det` |
+| detector pair | 8-code DC step, residual at 200 ns (µV) | 0.19 | 0.21 | 0.30 | 0.32 | `det` |
+| detector pair | worst decision-instant error (code steps) | 0.005 | 0.034 | 0.049 | 0.037 | `det` |
+| detector pair | load per output, worst state (fF) | 68.2 | 67.4 | 67.8 | 65.8 | `swap_ac` |
+| crossbar | ω·R_on·C | 0.150 | 0.147 | 0.218 | 0.156 | `swap_ac` |
 
-Offsets, 30 fixed-seed mismatch samples at tt (`detcmp`): detector pair σ 6.1 mV at 88 mV and
-8.3 mV at 60 mV, comparator σ 11 mV referred to amplitude (4.4 mV at its pins), together
-12.1 mV: four to nine times their budgets, so the imbalance after calibration over mismatch
-misses 1.0 dB (listed in `signoff/pending`; the cause is in `doc/design-notes.md`).
+Offsets, 30 fixed-seed mismatch samples at tt (`detcmp`, schematic), σ referred to the RF
+amplitude at 88 mV: after the swap-and-average, detector pair 0.027 mV, comparator 0.113 mV,
+together 0.105 mV (budget 0.6 mV); raw, with SWAP low alone, detector pair 7.5 mV, comparator
+17.7 mV (6.3 mV at its pins), together 19.3 mV. The raw offset moves the two searches apart and
+may clip them, which the mean absorbs; it needs no budget while the balance is centred.
 
-Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off
-and the detector pair powered down, as in operation after a calibration (ngspice has no
-periodic noise analysis): 4.29 dB at
-tt, 4.72 ss_cold, 4.89 ss_hot, 4.03 ff_hot (`noise`). Compression at 150 mV peak: 0.034 dB
-(worse output, `lin`, tt); 2nd harmonic 0.81 %.
+After calibration (`cal`, extracted core): imbalance +0.0021 dB at tt, −0.026 to +0.058 dB over the
+four corners (codes 13 + HALF to 18), and −0.052 to +0.088 dB over 16 fixed-seed mismatch samples
+at tt, in 1.875 µs; the wake after a one-clock RSTN pulse ends on the same codes in 1.885 µs.
+Gains −5.28 to −5.04 dB, phase 174.76 to 175.35° (`cal`, `wake`; the sign-off run named in the
+README).
+
+Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off and the
+detector pair powered down (ngspice has no periodic noise analysis), compression at 150 mV peak
+and 2nd harmonic: see the README's table (`noise`, `lin`).
 
 The core current follows the constant-gm reference, which holds gm (and so the gains) over
-corners and lets the current move: 3.3 to 7.4 mA, against the 4.5 to 5.5 mA that the
-architecture budgets, which holds at tt only.
+corners and lets the current move: 2.9 to 6.5 mA at the reset code, against the 4.5 to 5.5 mA
+that the architecture budgets, which holds at tt only.
+
+The trim under mismatch and at the crossings: `doc/trim_mismatch.md` and `doc/crossings.md`
+(generated records; see their headers for the state of the cells they were made on).
 
 ## Curves
 
 ![Imbalance against trim code](trim.png)
 
-`doc/trim.png`: imbalance at 2.4 GHz against code at each corner (`trim`, HALF off), made by
-`scripts/plots.py` from the sign-off run's folders.
+`doc/trim.png`: imbalance at 2.4 GHz against code at each corner (`trim`, extracted core, HALF
+off), made by `scripts/plots.py` from the sign-off run's folders.
 
 ![Calibration at tt](cal.png)
 
-`doc/cal.png`: the trim code during the first calibration from power-up and during a wake
-after a one-clock RSTN pulse (`wake`, tt), made by `scripts/plots.py`.
+`doc/cal.png`: the trim code, SWAP and HALF during the first calibration from power-up and
+during a wake after a one-clock RSTN pulse (`wake`, tt, extracted core), made by
+`scripts/plots.py`.
+
+![The drawn core](layout.png)
+
+`doc/layout.png`: `balun_core` with its trim array as drawn by `layout/draw_core.py`
+(`make layout-png`): R1's pfet at the top on VDD, R1's strips on OUTN, M1 in the middle, R2M and
+the branches on OUTP with the switch row at the VSS end; 7738 µm², DRC and LVS clean
+(`signoff run signoff/balun_core.toml`).
 
 ![gm/ID of the kit's devices](gmid.png)
 

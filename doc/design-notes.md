@@ -106,14 +106,44 @@ into 0.8 pF of decoupling, was still slewing 0.9 µs after VDD at ss_cold. Fix: 
 20 µA (the same current density, eight times a follower) and 0.2 pF of decoupling, which the
 detectors' 100 kΩ bias resistors make enough; 141 to 231 ns over the four corners.
 
-**Detector and comparator offsets four to nine times their budgets (open).** The mismatch run
-of `detcmp` (30 fixed seeds, tt) gives σ 6.1 mV for the detector pair at 88 mV (budget 1.5),
-8.3 mV at 60 mV, σ 11 mV for the comparator referred to amplitude (budget 1.2; 4.4 mV at its
-pins) and 12.1 mV for the two together (budget 1.9), about 1.2 dB of imbalance σ. Causes: the
-pfet_01v8_lvt followers have about three times the nfet's mismatch coefficient at the same
-W·L, which the A nodes' 40 fF capped at 6.4 µm²; the comparator's minimum-size latch devices are
-only partly divided by the input pair's gain. Not fixed in this first cut: listed in
-`signoff/pending` with `imbalance_mismatch`, which it decides.
+**Detector and comparator offsets four to nine times their budgets.** The mismatch run
+of `detcmp` (30 fixed seeds, tt, first cut) gave σ 6.1 mV for the detector pair at 88 mV (budget
+1.5), 8.3 mV at 60 mV, σ 11 mV for the comparator referred to amplitude (budget 1.2; 4.4 mV at
+its pins) and 12.1 mV for the two together (budget 1.9), about 1.2 dB of imbalance σ; 9 of the
+16 `cal` samples ended outside 1.0 dB. Causes: the pfet_01v8_lvt followers have about three times
+the nfet's mismatch coefficient at the same W·L, which the A nodes' 40 fF capped at 6.4 µm²; the
+comparator's minimum-size latch devices are only partly divided by the input pair's gain. Fix:
+swap-and-average (review finding R12): a crossbar in `balun_det` and a second search with the
+inputs exchanged. Residual σ after the average, 30 seeds at tt (`detcmp`, schematic): pair 0.027
+mV, comparator 0.113 mV, together 0.105 mV against 0.6; the raw figures grew with the crossbar
+(together 19.3 mV, the detector gain falling from 0.42 to 0.36).
+
+**A PMOS crossbar at VDB could not meet its phase budget.** VDB sits at 0.73 to 1.26 V over the
+corners; at 1.62 V a pfet_01v8_lvt switch measured 7.6 kΩ·µm at ss_cold and 15 at ss_hot, and an
+lvt nfet was off at ss_cold, so ω·R_on·C ≤ 0.2 needed about 70 fF of channel. Fix: one coupling
+per output (500 fF) onto a node at VSS, an NMOS crossbar there (4 µm, ~0.8 kΩ·µm), both
+followers coupled behind it; θ 0.147 at ss_cold (`swap_ac`).
+
+**The first crossbar read 3.4 code steps wrong at the bit-3 decision** (`det`, tt, DC-step
+residual 191 µV). The PMOS gate sat on the crossbar node and the NMOS gate behind a second
+coupling, so a code's DC step reached them as different waveforms and no longer cancelled in
+DN − DP; a fast swap also shared charge between the exchanged nodes at one RF phase (±15 mV).
+Fix: equal couplings to both gates (0.96 and 0.95, 10 ns), 5 ns at the crossbar node and slower
+switch gate lines; worst decision error 0.049 of a step (`det`, ss_hot).
+
+**The two SWAP states' paths differed by 0.14 %** (`swap_ac`, tt). A 5 kΩ bias resistor on the
+gate side divided with R_on, which the swap does not average out, and weak inverters left the
+switch gates floating at RF. Fix: the node's bias resistor on the coupling side and 50 fF on each
+gate line; 0.005 % nominal, at most 0.079 % over 30 seeds.
+
+**Ripple at the decision instants.** Shortening the filter to ~15 ns left 36 µV p-p of 2.4 GHz on
+DN − DP at ff_hot, 0.07 of a step at every decision. Fix: hold capacitors 0.2 to 0.4 pF: 19 µV,
+0.037 of a step.
+
+**The crossbar loads the outputs resistively.** Each output now sees about 4 kΩ in parallel
+(108 kΩ before), mostly the switch's R_on in series with the coupling, which the phase budget
+permits; the trim's span fell by 1.5 % at tt (3.132 to 3.085 dB) and the step's corner spread
+widened, which the trim's refit then met only in part (above).
 
 ## Layout
 
@@ -188,10 +218,12 @@ then gave code_a 15, code_b 16.
 third of the time (those runs had SWAP unwired, hence the imbalance). 23 ps divides none of the
 bench's delays and edges. Only tt was compared.
 
-**A planted fault aimed at a row that already misses.** The fault `trim_branch_copied` targets
-`trim_span`, which misses at ss_hot without it, so sign-off cannot count its catch. It stays in,
-listed in `signoff/pending`, and a second slip, `trim_node_copied` (a resistor on its
-neighbour's switch node), targets `trim_step`, which passes clean: 0.173 dB with the fault at tt.
+**A planted fault aimed at a row that already misses.** The fault `trim_branch_copied` targeted
+`trim_span` while it missed at ss_hot without the fault, so sign-off could not count its catch.
+With the span held at every corner it counts again. The second slip, `trim_node_copied` (a
+resistor on its neighbour's switch node), cannot be drawn: the layout script reads each branch's
+nodes and refuses it, which is now the fault's check (before the drawn core it failed
+`trim_step`, 0.173 dB at tt).
 
 ## ngspice practice in the benches
 
