@@ -83,8 +83,12 @@ The core current follows the constant-gm reference, which holds gm (and so the g
 corners and lets the current move: 2.9 to 6.5 mA at the reset code, against the 4.5 to 5.5 mA
 that the architecture budgets, which holds at tt only.
 
-The trim under mismatch and at the crossings: `doc/trim_mismatch.md` and `doc/crossings.md`
-(generated records; see their headers for the state of the cells they were made on).
+The trim under mismatch (`make trim-mismatch`: `trim` over 100 fixed mismatch seeds at tt, core
+extracted, `doc/trim_mismatch.md`): the largest step has median 0.1047 dB, 10 % 0.1033, 90 %
+0.1068, range 0.1024 to 0.1116 dB, over 0.1 dB on 100 of 100 samples; the span 3.052 to 3.133 dB
+(median 3.086), under 3.0 dB on none. The strips' mismatch widens the steps on every die (review
+finding R3): the calibrated imbalance moves by half the largest step at most, 0.056 dB.
+The crossings: `doc/crossings.md` (`make crossings`).
 
 ## Curves
 

@@ -42,15 +42,16 @@ and −0.48 dB hot, so a pfet does not track lvt nfets over temperature; the bal
 codes 13 to 18 at the corners (`trim`, extracted core) and 12 to 18 at the crossings (schematic).
 
 **The trim's drift, term by term (R13).** One `.ac` copy a cause, the rest frozen at tt
-(`benches/trim_drift.sp`, `make trim-drift`; schematic cells as they stood before the last refit
-of C0..C2, switches 1.415 to 1.881 µm): span 3.102 (ss hot, 1.98 V) to 3.178 dB (ff hot, 1.62 V)
-over tt, three corners and seven crossings, spread 0.076 dB (2.4 %). Shares of that drift: loads,
-detector and wires through ω·R2·C2 30 %; switch capacitance in C2 23 %; off branches' conduction
-14 % (Re Y 0.20 to 0.55 %); R1's pfet 13 % (its R_on follows the core current that the code
-moves); M1's and the strips' capacitance 7 %; R_on 10 %; head −2 %. The 12 % share holds the DC
-ratio (R_on ≤ 0.008 dB, head ≤ 0.002 dB); the frequency terms make 99 % of the spread. On top of
-the spread the step tilt over the codes adds 0.4 to 1.9 %: largest step over smallest mean step
-4.2 % against a window of 3.3 %, so re-centring alone cannot close it.
+(`benches/trim_drift.sp`, `make trim-drift`, `doc/trim_drift.md`; schematic cells as committed,
+so the spans sit above the extracted core's): span 3.100 (ss hot) to 3.194 dB (ff cold, 1.98 V)
+over tt, three corners and seven crossings, spread 0.094 dB (3.0 % of the tt span). Shares of that
+drift: detector, mixer loads and wires through ω·R2·C2 40 %; switch capacitance in C2 20 %; off
+branches' conduction 12 % (Re Y 0.20 to 0.54 %); R1's pfet 8 % (its R_on follows the core current
+that the code moves); R_on through ω·R2·C2 7 %; M1's and the strips' capacitance 6 %; R_on at DC
+4 %; head against body −3 %. The 12 % share holds the DC ratio; the frequency terms make most of
+the spread, and the crossbar's load made the largest of them larger (an earlier run of the same
+deck, before the crossbar, put the loads at 30 % of a 2.4 % spread). On top of the spread the step
+tilt over the codes adds 0.2 to 1.9 %, so re-centring alone cannot close the window.
 
 **The trim's window on the extracted core (open after three attempts).** The drawn core adds
 wiring capacitance at OUTP and at each switch node; the first extraction lost 0.15 dB of span
