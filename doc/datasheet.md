@@ -88,7 +88,9 @@ extracted, `doc/trim_mismatch.md`): the largest step has median 0.1047 dB, 10 % 
 0.1068, range 0.1024 to 0.1116 dB, over 0.1 dB on 100 of 100 samples; the span 3.052 to 3.133 dB
 (median 3.086), under 3.0 dB on none. The strips' mismatch widens the steps on every die (review
 finding R3): the calibrated imbalance moves by half the largest step at most, 0.056 dB.
-The crossings: `doc/crossings.md` (`make crossings`).
+The crossings: `doc/crossings.md` is the earlier record (schematic core, before the crossbar);
+the run on the present cells was stopped after five of seven crossings, and its trim figures
+stand in `signoff/pending` (`crossings_record`).
 
 ## Curves
 
