@@ -4,14 +4,15 @@ A common-source/drain active balun at transistor level in SKY130 (sky130A, `sky1
 low-IF receiver: it turns the single-ended LNA output into the differential drive of the
 quadrature mixer. One nfet_01v8 carries one current through R1 at its drain (OUTN, inverted) and
 R2 at its source (OUTP, in phase). R2 carries a 5-bit geometric trim; a matched pair of
-peak-to-peak envelope detectors and a StrongARM comparator compare the two outputs, and a
-successive-approximation search in SystemVerilog sets the trim at every wake so that the
-amplitude imbalance is 1.0 dB or less.
+peak-to-peak envelope detectors and a StrongARM comparator compare the two outputs, and at every
+wake a SystemVerilog logic runs two successive-approximation searches, the second with the
+detector inputs exchanged (SWAP) and the comparator's sense inverted, and sets the trim to their
+rounded mean, so that the chain's offsets cancel and the amplitude imbalance is 1.0 dB or less.
 
 ```
                  VDD
                   |
-                  R1 (50 ohm, res_high_po)
+                  R1 (50 ohm: pfet + res_high_po strips)
                   |
                   +---------------------------------> OUTN (inverted)   -> mixer, detector N
  RFIN --C_IN--+-- G
@@ -23,8 +24,8 @@ amplitude imbalance is 1.0 dB or less.
                   |
                  VSS
 
- OUTP, OUTN --> balun_det (peak-to-peak, DP/DN) --> balun_cmp (INP = DN, INN = DP) --> Q
- Q --> balun_cal (SAR, co-simulated) --> T[30:0], HALF, DET_EN, CMP_CLK, DONE
+ OUTP, OUTN --> balun_det (SWAP crossbar, peak-to-peak, DP/DN) --> balun_cmp (INP = DN, INN = DP) --> Q
+ Q --> balun_cal (two SAR searches, co-simulated) --> T[30:0], HALF, SWAP, DET_EN, CMP_CLK, DONE
  balun_bias: constant-gm reference with start-up, replica of M1 -> VG; NB, VDB for the detectors
 ```
 
@@ -32,59 +33,92 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit b3a8fac (`signoff run signoff/balun.toml`, 2026-12-25),
-copied from
-`build/signoff/balun/spec/table.md`. Every figure is **schematic** (cells with estimated wire
-loads, kit models, ngspice 45, the logic co-simulated); none is from the model or an extracted
-layout yet. Rows marked missed or not measured stand in `signoff/pending` with their reasons;
-the verdict of that run is SIGNOFF OPEN, which is not a sign-off.
+From `signoff run signoff/balun.toml` in a working tree of commit b794664 (2026-12-25; the cells of
+the later commits differ only in comments),
+copied from `build/signoff/balun/spec/table.md`, with a column added here that says what the core
+was in the row's bench: **extracted** (the drawn `balun_core` through Magic's capacitance
+extraction, in `trim`, `cal`, `wake`, `lin`, `noise`, `startup` and `bias`) or absent (the
+detector and comparator benches). Every other block is **schematic** (hand-written cells with
+estimated wire loads), kit models, ngspice 45, the logic co-simulated; no figure is from the model.
+signoff writes "on the schematic" in its status column for every row of this configuration. Rows
+marked missed or not measured stand in `signoff/pending` with their reasons; stretch rows gate
+nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which is not a sign-off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, source output OUTP, after calibration | at least -8 | -5.261 | dB | ff_hot | -5.261 | -4.939 | met on the schematic |
-| Gain at 2.4 GHz, drain output OUTN, after calibration | at least -8 | -5.262 | dB | ff_hot | -5.262 | -4.889 | met on the schematic |
-| Main function, typical: amplitude imbalance after calibration | at least -1, at most 1 | -0.0235 | dB | tt | -0.0235 | -0.0235 | met on the schematic |
-| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.062 | dB | ss_hot | -0.0235 | 0.062 | met on the schematic |
-| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 1.5384 | dB | tt sample 3 | -1.4954 | 1.5384 | missed on the schematic |
-| Amplitude imbalance before trim, at the reset code (reported only) | no limit | 0.0259 | dB | tt | -0.3488 | 0.1874 | measured on the schematic (stretch) |
-| Phase difference OUTN against OUTP at 2.4 GHz | at least 170, at most 190 | 176.36 | deg | ff_hot | 176.36 | 176.81 | met on the schematic |
-| Stretch: phase error from 180 degrees | at most 5 | 3.639 | deg | ff_hot | 3.188 | 3.639 | met on the schematic (stretch) |
-| Calibration done after reset release, 20 MHz clock | at most 2 | 1.7251 | us | ss_cold | 1.725 | 1.7251 | met on the schematic |
-| Mean supply current while calibrating | at most 7 | 5.2715 | mA | tt | 5.2715 | 5.2715 | met on the schematic |
-| Imbalance range of the 5-bit trim at 2.4 GHz | at least 3 | 2.9585 | dB | ss_hot | 2.9585 | 3.0886 | missed on the schematic |
-| Largest imbalance step between adjacent trim codes at 2.4 GHz | at most 0.1 | 0.0998 | dB | ff_hot | 0.0962 | 0.0998 | met on the schematic |
-| Gain change at 150 mV peak input against small signal, worse output | at least -1, at most 1 | 0.0344 | dB | tt | 0.0344 | 0.0344 | met on the schematic |
-| Stretch: noise figure from 50 ohm, estimated from .noise | at most 12 | 4.892 | dB | ss_hot | 4.03 | 4.892 | met on the schematic (stretch) |
-| Core current after a supply ramp, reference started alone | at least 1 | 3.3461 | mA | ss_cold tramp=1e-06 | 3.3461 | 7.4253 | met on the schematic |
-| Model's calibrated imbalance minus the transistors' | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
-| Self-checking logic bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Imbalance after a second calibration, woken by a one-clock RSTN pulse after DONE | at least -1, at most 1 | 0.0621 | dB | ss_hot | -0.0234 | 0.0621 | met on the schematic |
-| Second calibration done within 2 us of its reset release | at most 2 | 1.7351 | us | ss_cold | 1.735 | 1.7351 | met on the schematic |
-| Gain at 2.4 GHz, OUTP, at the code nearest balance (.ac of the RF path) | at least -8 | -5.239 | dB | ff_hot | -5.239 | -4.914 | met on the schematic |
-| Gain at 2.4 GHz, OUTN, at the code nearest balance (.ac of the RF path) | at least -8 | -5.288 | dB | ff_hot | -5.288 | -4.898 | met on the schematic |
-| Phase OUTN against OUTP at 2.4 GHz, code nearest balance (.ac of the RF path) | at least 170, at most 190 | 176.45 | deg | ff_hot | 176.45 | 176.99 | met on the schematic |
-| Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 176.71 | deg | ss_hot | 176.71 | 176.99 | met on the schematic |
-| Real admittance of the trim array with every branch off, per cent of all on (R1) | at most 1 | 1.308 | % | ss_hot | 0.501 | 1.308 | missed on the schematic |
-| Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | -0.0009 | dB | ff_hot | -0.0009 | 0.0007 | met on the schematic |
-| Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 231.3 | ns | ss_cold | 140.62 | 231.3 | met on the schematic |
-| Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 96 | ns | ss_hot | 59.6 | 96 | met on the schematic |
-| Detector pair's residual 200 ns after the DC step of an 8-code change (R11) | at most 20 | 3.326 | uV | ss_hot | 0.71064 | 3.326 | met on the schematic |
-| Detector pair supply current, on | at most 300 | 22.24 | uA | ff_hot | 12.246 | 22.24 | met on the schematic |
-| Detector pair supply current, powered down | at most 1 | 0.32192 | uA | ss_hot | 0.23787 | 0.32192 | met on the schematic |
-| Q = 1 with OUTN 0.5 dB larger, Q = 0 with OUTP 0.5 dB larger, at every clock, through the detector pair (R7) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| CMP_CLK rising to Q at 50 %, 0.5 dB input (~2 mV at the comparator), worse sign | at most 10 | 1.98 | ns | ss_cold | 0.74 | 1.98 | met on the schematic |
-| Comparator supply current, CMP_CLK low, 300 ns after a decision | at most 1 | 0.18812 | uA | ff_hot | 0.00062403 | 0.18812 | met on the schematic |
-| Detector pair offset referred to the RF amplitude, equal 88 mV inputs (R4) | at most 1.5 | 6.1382 | mV | tt, sigma of 30 samples | 6.1382 | 6.1382 | missed on the schematic |
-| Detector pair offset referred to the RF amplitude, equal 60 mV inputs (R4) | at most 1.5 | 8.2714 | mV | tt, sigma of 30 samples | 8.2714 | 8.2714 | missed on the schematic |
-| Comparator offset referred to the RF amplitude through the detector gain (R4) | at most 1.2 | 11.043 | mV | tt, sigma of 30 samples | 11.043 | 11.043 | missed on the schematic |
-| Detector pair and comparator together, referred to the RF amplitude at 88 mV (R4) | at most 1.9 | 12.087 | mV | tt, sigma of 30 samples | 12.087 | 12.087 | missed on the schematic |
-| The offset search of detcmp ended inside its +-128 mV range | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, source output OUTP, after calibration | at least -8 | -5.28 | dB | ff_hot | -5.28 | -5.036 | met on the schematic | extracted |
+| Gain at 2.4 GHz, drain output OUTN, after calibration | at least -8 | -5.305 | dB | ff_hot | -5.305 | -5.034 | met on the schematic | extracted |
+| Main function, typical: amplitude imbalance after calibration | at least -1, at most 1 | 0.0021 | dB | tt | 0.0021 | 0.0021 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0257 | 0.0584 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 0.0878 | dB | tt sample 14 | -0.0515 | 0.0878 | met on the schematic | extracted |
+| Amplitude imbalance before trim, at the reset code (reported only) | no limit | 0.0531 | dB | tt | -0.17 | 0.3058 | measured on the schematic (stretch) | extracted |
+| Phase difference OUTN against OUTP at 2.4 GHz | at least 170, at most 190 | 174.75 | deg | ss_hot | 174.75 | 175.35 | met on the schematic | extracted |
+| Stretch: phase error from 180 degrees | at most 5 | 5.245 | deg | ss_hot | 4.651 | 5.245 | missed on the schematic (stretch) | extracted |
+| Calibration done after reset release, 20 MHz clock | at most 2 | 1.8751 | us | ss_cold | 1.875 | 1.8751 | met on the schematic | extracted |
+| Mean supply current while calibrating | at most 7 | 5.2796 | mA | tt | 5.2796 | 5.2796 | met on the schematic | extracted |
+| Imbalance range of the 5-bit trim at 2.4 GHz | at least 3 | 3.005 | dB | ss_hot | 3.005 | 3.1309 | met on the schematic | extracted |
+| Largest imbalance step between adjacent trim codes at 2.4 GHz | at most 0.1 | 0.1017 | dB | ff_hot | 0.0983 | 0.1017 | missed on the schematic | extracted |
+| Gain change at 150 mV peak input against small signal, worse output | at least -1, at most 1 | 0.0361 | dB | tt | 0.0361 | 0.0361 | met on the schematic | extracted |
+| Stretch: noise figure from 50 ohm, estimated from .noise | at most 12 | 4.84 | dB | ss_hot | 4.01 | 4.84 | met on the schematic (stretch) | extracted |
+| Core current after a supply ramp, reference started alone | at least 1 | 3.3268 | mA | ss_cold tramp=1e-06 | 3.3268 | 7.5021 | met on the schematic | extracted |
+| Model's calibrated imbalance minus the transistors' | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |  |
+| Self-checking logic bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |  |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
+| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
+| Imbalance after a second calibration, woken by a one-clock RSTN pulse after DONE | at least -1, at most 1 | 0.0585 | dB | ss_cold | -0.0258 | 0.0585 | met on the schematic | extracted |
+| Second calibration done within 2 us of its reset release | at most 2 | 1.8851 | us | ss_cold | 1.885 | 1.8851 | met on the schematic | extracted |
+| Gain at 2.4 GHz, OUTP, at the code nearest balance (.ac of the RF path) | at least -8 | -5.289 | dB | ff_hot | -5.289 | -4.991 | met on the schematic | extracted |
+| Gain at 2.4 GHz, OUTN, at the code nearest balance (.ac of the RF path) | at least -8 | -5.257 | dB | ff_hot | -5.257 | -5.027 | met on the schematic | extracted |
+| Phase OUTN against OUTP at 2.4 GHz, code nearest balance (.ac of the RF path) | at least 170, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.67 | met on the schematic | extracted |
+| Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.36 | met on the schematic | extracted |
+| Real admittance of the trim array with every branch off, per cent of all on (R1) | at most 1 | 0.532 | % | ss_hot | 0.236 | 0.532 | met on the schematic | extracted |
+| Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | 0.0022 | dB | ss_cold | -0.0002 | 0.0022 | met on the schematic | extracted |
+| Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 223.8 | ns | ss_cold | 111.92 | 223.8 | met on the schematic | schematic (no core) |
+| Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 86.5 | ns | ss_hot | 53.1 | 86.5 | met on the schematic | schematic (no core) |
+| Detector pair's residual 200 ns after the DC step of an 8-code change (R11) | at most 20 | 0.32141 | uV | ff_hot | 0.19206 | 0.32141 | met on the schematic | schematic (no core) |
+| Detector pair supply current, on | at most 300 | 21.686 | uA | ff_hot | 12.078 | 21.686 | met on the schematic | schematic (no core) |
+| Detector pair supply current, powered down | at most 1 | 0.42857 | uA | ss_hot | 0.3211 | 0.42857 | met on the schematic | schematic (no core) |
+| Bias block supply current, core at the reset code | at most 600 | 419.24 | uA | ff_hot | 191.4 | 419.24 | met on the schematic | extracted |
+| Core current within 1 % of its final value after VDD is valid (100 ns ramp) | at most 400 | 272 | ns | ss_cold | 136 | 272 | met on the schematic | extracted |
+| Code nearest balance at 2.4 GHz, 16 +- 4 (the swap-and-average's overrun bound, R15) | at least 12, at most 20 | 13 |  | ss_cold | 13 | 18 | met on the schematic | extracted |
+| Trim range at 2.4 GHz, ss hot and ff hot at both supply ends | at least 3 | 3.005 | dB | ss_hot vdd=1.62 | 3.005 | 3.1337 | met on the schematic | extracted |
+| Trim range at 2.4 GHz, ff at -40 C and 1.98 V | at least 3 | 3.1466 | dB | ff_hot temp=-40 | 3.1466 | 3.1466 | met on the schematic | extracted |
+| Largest trim step at 2.4 GHz, ss hot and ff hot at both supply ends | at most 0.1 | 0.1017 | dB | ff_hot vdd=1.62 | 0.0983 | 0.1017 | missed on the schematic | extracted |
+| Largest trim step at 2.4 GHz, ff at -40 C and 1.98 V | at most 0.1 | 0.1025 | dB | ff_hot temp=-40 | 0.1025 | 0.1025 | missed on the schematic | extracted |
+| Off trim array's real admittance, per cent of all on, ss hot and ff hot at both supply ends | at most 1 | 0.532 | % | ss_hot vdd=1.62 | 0.236 | 0.532 | met on the schematic | extracted |
+| Off trim array's real admittance, per cent of all on, ff at -40 C and 1.98 V | at most 1 | 0.199 | % | ff_hot temp=-40 | 0.199 | 0.199 | met on the schematic | extracted |
+| Code nearest balance, ss hot and ff hot at both supply ends, 16 +- 4 | at least 12, at most 20 | 18 |  | ss_hot vdd=1.62 | 16 | 18 | met on the schematic | extracted |
+| Code nearest balance, ff at -40 C and 1.98 V, 16 +- 4 | at least 12, at most 20 | 14 |  | ff_hot temp=-40 | 14 | 14 | met on the schematic | extracted |
+| HALF against the step from code 16 to 17 at 2.4 GHz (the rounding of R5) | at least 0.45, at most 0.55 | 0.479 |  | ss_hot | 0.479 | 0.491 | met on the schematic | extracted |
+| Q = 1 with OUTN 0.5 dB larger, Q = 0 with OUTP 0.5 dB larger, at every clock, through the detector pair (R7) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (no core) |
+| CMP_CLK rising to Q at 50 %, 0.5 dB input (~2 mV at the comparator), worse sign | at most 10 | 2.02 | ns | ss_cold | 0.75 | 2.02 | met on the schematic | schematic (no core) |
+| Comparator supply current, CMP_CLK low, 300 ns after a decision | at most 1 | 0.18955 | uA | ff_hot | 0.00080134 | 0.18955 | met on the schematic | schematic (no core) |
+| Detector pair offset referred to the RF amplitude, equal 88 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.026783 | mV | tt, sigma of 30 samples | 0.026783 | 0.026783 | met on the schematic | schematic (no core) |
+| Detector pair offset referred to the RF amplitude, equal 60 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.027907 | mV | tt, sigma of 30 samples | 0.027907 | 0.027907 | met on the schematic | schematic (no core) |
+| Comparator offset referred to the RF amplitude through the detector gain, after the swap-and-average (R4, R12) | at most 1.2 | 0.11305 | mV | tt, sigma of 30 samples | 0.11305 | 0.11305 | met on the schematic | schematic (no core) |
+| Detector pair and comparator together, referred to the RF amplitude at 88 mV, after the swap-and-average (R4, R12) | at most 1.9 | 0.10458 | mV | tt, sigma of 30 samples | 0.10458 | 0.10458 | met on the schematic | schematic (no core) |
+| The offset search of detcmp ended inside its +-128 mV range | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic (no core) |
+| DN - DP off its settled value at the bit-3 decision, 100 ns after an 8-code change (DC and amplitude), in code steps (R14) | at most 0.125 | 0.03674 |  | ff_hot | 0.0026153 | 0.03674 | met on the schematic | schematic (no core) |
+| The same at the bit-2 decision, after a 4-code change, kickback of the decision before included (R14) | at most 0.125 | 0.048816 |  | ss_hot | 0.0043008 | 0.048816 | met on the schematic | schematic (no core) |
+| The same at the bit-1 decision, after a 2-code change (R14) | at most 0.125 | 0.034719 |  | ff_hot | 3.3922e-05 | 0.034719 | met on the schematic | schematic (no core) |
+| The same at the bit-0 decision, after a 1-code change (R14) | at most 0.125 | 0.035121 |  | ff_hot | 0.0022725 | 0.035121 | met on the schematic | schematic (no core) |
+| The same at bit 4 of search B, 200 ns after the return to code 16 with SWAP rising (R14) | at most 0.125 | 0.035581 |  | ff_hot | 0.0048011 | 0.035581 | met on the schematic | schematic (no core) |
+| Capacitance of the detector pair and crossbar at OUTP, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.171 | fF | tt | 65.806 | 68.171 | met on the schematic | schematic (no core) |
+| Capacitance of the detector pair and crossbar at OUTN, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.171 | fF | tt | 65.806 | 68.171 | met on the schematic | schematic (no core) |
+| omega*R_on*C across the crossbar's on switches, worst path, 2.4 GHz (R17) | at most 0.2 | 0.14707 |  | ss_cold | 0.14707 | 0.14707 | met on the schematic | schematic (no core) |
+| Largest difference between the two SWAP states' path gains to one follower gate, every mismatch sample (R17) | at most 0.2 | 0.078946 | % | tt sample 7 | 0.0024534 | 0.078946 | met on the schematic | schematic (no core) |
+| Detector pair and comparator after the swap-and-average, referred to the RF amplitude at 88 mV (R12, R15) | at most 0.6 | 0.10458 | mV | tt, sigma of 30 samples | 0.10458 | 0.10458 | met on the schematic | schematic (no core) |
+| Reported: detector pair and comparator with SWAP low alone, before the average; the overrun it can cause is bounded by the balance's centring (R15) | at most 1.9 | 19.315 | mV | tt, sigma of 30 samples | 19.315 | 19.315 | missed on the schematic (stretch) | schematic (no core) |
+
+`signoff run signoff/balun_core.toml` in the same run (the drawn core): Magic and KLayout DRC clean,
+netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.005 dB at ss_hot (met, at least 3),
+`trim_gain_p_drawn` and `trim_gain_n_drawn` −5.289 and −5.257 dB at ff_hot (met), `trim_phase_drawn`
+175.01° at ss_hot (met), `trim_step_drawn` 0.1017 dB at ff_hot (missed, pending); the planted layout
+fault caught by LVS.
 
 ## Sign-off
 
@@ -93,32 +127,43 @@ and builds nothing itself. Its last line is the verdict, and only **SIGNOFF PASS
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is a list of
 open items, not a pass. `signoff/balun.toml` holds the whole IP (the locked
 `signoff/balun.limits.toml`, the benches, and the project's own rows for design budgets and
-review cases).
+review cases), with the drawn core extracted in every bench that holds it;
+`signoff/balun_core.toml` judges the drawn core itself (Magic and KLayout DRC, netgen LVS,
+extraction, the locked `trim_span_drawn` and the trim's gains, phase and step on the extracted
+core) and its planted layout fault.
 
 ## Commands
 
-On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator and `signoff`:
+On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator, Magic, netgen, KLayout and
+`signoff`:
 
-    make cal     # set-up, build of the logic, then the calibrated balun at tt: imbalance, gains,
-                 # phase, calibration time (schematic, one run; 11 minutes a corner
-                 # with eight runs sharing the cores, signoff sim of 2026-12-25)
-    make test    # set-up, then the tests of the measurement code
+    make cal     # set-up, build of the logic and the drawn core, then the calibrated balun at
+                 # tt: imbalance, gains, phase, calibration time (one run, about 5 minutes)
+    make test    # set-up, then the tests of the measurement and record code
 
-Others: `make tables` (gm/ID and delay tables into `build/tables`, `doc/gmid.png`),
-`make signoff` (every configuration in `signoff/`), `.ci/run` (the whole CI: 49 minutes
-on this machine's 8 cores, on a clean clone of commit b3a8fac, 2026-12-25; over the 30 minutes
-aimed at: `cal` at four corners and 16 mismatch samples and `wake` at four corners take most
-of it, with 7 ps steps).
+Others: `make layout` (the drawn core, `build/layout/balun_core.gds`, and the wiring resistance
+of R1's leg and R2's common path), `make layout-png` (`doc/layout.png`), `make tables` (gm/ID
+and delay tables into `build/tables`, `doc/gmid.png`), `make signoff` (every configuration in
+`signoff/`), `make plots` (`doc/trim.png`, `doc/cal.png` from the last sign-off run), and the
+records outside CI, each written to `doc/` by its generator, failures too: `make crossings`,
+`make trim-mismatch`, `make trim-drift`, `make review-cases`. `.ci/run` is the whole CI:
+its run on a clean clone of commit 88ccc2e had not ended when this was written (more than 65
+minutes, with the record runs `make trim-mismatch`, `make crossings`, `make trim-drift` and
+`make review-cases` sharing the cores for most of it); the sign-off of `signoff/balun.toml` alone
+took 52 minutes in a working tree with record runs beside it; the run before, on commit b3a8fac
+with 7 ps steps, took 49 minutes. `cal` and `wake` now step at 23 ps.
 
 ## Where things are
 
 `cells/` the blocks, one hand-written SPICE subcircuit each (`balun_core`, `balun_trim`,
 `balun_bias`, `balun_det`, `balun_cmp`; `balun_logic` holds the kit cells around the logic and
-`balun_top` assembles the IP) · `rtl/` the calibration logic and its d_cosim wrapper ·
-`benches/` ngspice decks and their scripts · `scripts/` gm/ID, delay and trim-width generators ·
-`signoff/` configuration, locked limits, `pending` · `tests/` measurement tests, cases, planted
-faults · `doc/` datasheet, review table, design notes, plots.
+`balun_top` assembles the IP) · `layout/` the gdstk script that draws the core and trim ·
+`rtl/` the calibration logic and its d_cosim wrapper · `benches/` ngspice decks and their
+scripts · `scripts/` gm/ID, delay and trim-width generators and the record scripts ·
+`crossings/` the configuration of the crossings · `signoff/` configurations, locked limits,
+`pending` · `tests/` measurement and record tests, cases, planted faults · `doc/` documents.
 
-Documents: `doc/datasheet.md`, `doc/review.md` (design-review findings R1 to R11 and the runs
-that cover them), `doc/design-notes.md` (failures met and their fixes),
-`doc/design_review.rst` (cases from a second review of the plan).
+Documents: `doc/datasheet.md`, `doc/design_review.rst` (every review finding and case, its fix
+and the run that covers it), `doc/design-notes.md` (failures met and their fixes), and the
+generated records `doc/crossings.md`, `doc/trim_mismatch.md`, `doc/trim_drift.md` and
+`doc/review-cases.md`.
