@@ -33,8 +33,7 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `signoff run signoff/balun.toml` in a working tree of commit b794664 (2026-12-25; the cells of
-the later commits differ only in comments),
+From `.ci/run` on a clean clone of commit 88ccc2e (`signoff run signoff/balun.toml`, 2026-12-25),
 copied from `build/signoff/balun/spec/table.md`, with a column added here that says what the core
 was in the row's bench: **extracted** (the drawn `balun_core` through Magic's capacitance
 extraction, in `trim`, `cal`, `wake`, `lin`, `noise`, `startup` and `bias`) or absent (the
@@ -114,7 +113,7 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Detector pair and comparator after the swap-and-average, referred to the RF amplitude at 88 mV (R12, R15) | at most 0.6 | 0.10458 | mV | tt, sigma of 30 samples | 0.10458 | 0.10458 | met on the schematic | schematic (no core) |
 | Reported: detector pair and comparator with SWAP low alone, before the average; the overrun it can cause is bounded by the balance's centring (R15) | at most 1.9 | 19.315 | mV | tt, sigma of 30 samples | 19.315 | 19.315 | missed on the schematic (stretch) | schematic (no core) |
 
-`signoff run signoff/balun_core.toml` in the same run (the drawn core): Magic and KLayout DRC clean,
+`signoff run signoff/balun_core.toml` in the same CI run (the drawn core): Magic and KLayout DRC clean,
 netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.005 dB at ss_hot (met, at least 3),
 `trim_gain_p_drawn` and `trim_gain_n_drawn` −5.289 and −5.257 dB at ff_hot (met), `trim_phase_drawn`
 175.01° at ss_hot (met), `trim_step_drawn` 0.1017 dB at ff_hot (missed, pending); the planted layout
@@ -147,11 +146,10 @@ and delay tables into `build/tables`, `doc/gmid.png`), `make signoff` (every con
 `signoff/`), `make plots` (`doc/trim.png`, `doc/cal.png` from the last sign-off run), and the
 records outside CI, each written to `doc/` by its generator, failures too: `make crossings`,
 `make trim-mismatch`, `make trim-drift`, `make review-cases`. `.ci/run` is the whole CI:
-its run on a clean clone of commit 88ccc2e had not ended when this was written (more than 65
-minutes, with the record runs `make trim-mismatch`, `make crossings`, `make trim-drift` and
-`make review-cases` sharing the cores for most of it); the sign-off of `signoff/balun.toml` alone
-took 52 minutes in a working tree with record runs beside it; the run before, on commit b3a8fac
-with 7 ps steps, took 49 minutes. `cal` and `wake` now step at 23 ps.
+73 minutes on this machine's 8 cores, on a clean clone of commit
+88ccc2e, 2026-12-25, while the record runs (`make trim-mismatch`, `make crossings`, `make trim-drift`,
+`make review-cases`) shared the cores for most of it; the run before it, on commit b3a8fac with 7 ps steps, took 49 minutes. `cal` and
+`wake` now step at 23 ps.
 
 ## Where things are
 
