@@ -57,13 +57,14 @@ XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 * VDB
 * replica of the detectors' two followers, so that their peak levels meet
 * 20 uA into an nfet diode stacked on a pfet_01v8_lvt diode (bulk at its source), each eight
-* times a detector follower (w=16 l=0.4) at eight times its 2.5 uA: the same current density,
-* so VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits at the
-* PMOS follower's (VSGp) at every corner; ~1.0 V at tt, ~4 kohm source impedance.
+* times its detector follower (nfet w=10, pfet w=16, l=0.4) at eight times its 2.5 uA: one density,
+* so VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits near the
+* PMOS follower's (VSGp): 16 mV below it at tt, 7.5 mV of that the follower's larger VDS;
+* VDB ~0.98 V at tt, ~4 kohm source impedance.
 * 20 uA, not 5: at 5 uA into 0.8 pF VDB was still slewing 0.9 us after VDD at ss_cold
 XMPDB VDB PG VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.32 ps=52.32
-XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=128 l=0.4 nf=8 ad=18.56 as=23.2 pd=132.64
-+ ps=165.8
+XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=80 l=0.4 nf=8 ad=11.6 as=14.5 pd=84.64
++ ps=105.8
 XMDP VSS VSS XDR XDR sky130_fd_pr__pfet_01v8_lvt w=128 l=0.4 nf=8 ad=18.56 as=23.2 pd=132.64
 + ps=165.8
 * decoupling: 0.2 pF MIM; the 100 kohm bias resistors of balun_det isolate VDB from the
