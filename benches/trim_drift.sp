@@ -1,14 +1,13 @@
 trim_drift: the trim's span at 2.4 GHz taken apart into its drift terms (review finding R13)
-* Every copy below sits in one netlist and sees the same codes; each leaves one cause real and
-* freezes the rest at tt, 27 C. benches/trim_drift.py --cells writes the hd_* copies from a
-* snapshot of the cells into build/trim_drift/drift_cells.spice (make trim-drift) (bias and detector as they are).
-* At each code: an operating point, the core's current copied into the lone loads, then .ac
-* at 2.4 GHz and at 10 MHz. Writes drift.txt; benches/trim_drift.py turns it into the span,
-* the terms a .. e and the balance's terms. Runs outside CI, on the schematic cells.
+* copies in one netlist, same codes; each leaves one cause real, the rest frozen at tt, 27 C
+* hd_* copies typed out by benches/trim_drift.py --cells (make trim-drift), schematic cells
+* each code: op, the core's current copied into the lone loads, .ac at 2.4 GHz and 10 MHz;
+* benches/trim_drift.py turns drift.txt into the span and its terms
 .include build/trim_drift/drift_cells.spice
 .include benches/loads.spice
 .param vdd=1.8
 
+* SUPPLY, RF, CODES
 VDD VDD 0 {vdd}
 VRF RFS 0 DC 0 AC 1
 VHALF HALF 0 0
@@ -119,6 +118,7 @@ XLP VDD 0 LP hd_r1_p
 set num_threads=1
 set wr_singlescale
 set appendwrite
+* CODE SWEEP
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
