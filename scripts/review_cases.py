@@ -30,8 +30,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import balun_meas as m  # noqa: E402
-
-STEP_DB = 0.0984
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from trim_widths import STEP_DB  # noqa: E402  the trim's step at tt, dB
 OUT = os.path.join(ROOT, "doc", "review-cases.md")
 
 
@@ -83,7 +83,9 @@ def balance(copy):
 def load_resistor(copy, node, ohms):
     """A kit resistor from an output to its supply rail, in the copy's trim and cal benches."""
     rail = "0" if node == "OUTP" else "VDD"
-    width = 5.0
+    # wide for the few-code loads, narrow above 3 kohm: a half-step load at w = 5 is 134 um of
+    # poly, whose own capacitance moved the balance by codes, and the fit ran away
+    width = 5.0 if ohms < 3000.0 else 0.35
     # res_high_po: 325 ohm/sq body, head 345.8/(w+0.156) (scripts/trim_widths.py)
     length = max((ohms - 345.8 / (width + 0.156)) * width / 325.0 - 0.247, 0.5)
     line = (f"\n* review case: load on {node}\n"
@@ -157,8 +159,11 @@ def run_case(name, mv_per_code):
         x, imb = move_balance(copy, target)
         planted = f"kit resistor on an output, balance {target:.2f}"
     elif kind == "rstn":
-        edit(os.path.join(copy, "benches", "cal.sp"),
-             "VRS RSS 0 PWL(0 0 500n 0 501n {vdd})", "VRS RSS 0 PWL(0 0 100n 0 101n {vdd})")
+        deck = os.path.join(copy, "benches", "cal.sp")
+        edit(deck, "VRS RSS 0 PWL(0 0 500n 0 501n {vdd})", "VRS RSS 0 PWL(0 0 100n 0 101n {vdd})")
+        # the window before reset moves with it (VDD still ramping: its figure means nothing)
+        edit(deck, "mean(time lt 470n)", "mean(time lt 70n)")
+        edit(deck, "mean(time lt 495n)", "mean(time lt 95n)")
         planted = "RSTN released at 100 ns"
     cal = sim(copy, "cal")
     ca, cb, final = predict(x, e)
