@@ -115,9 +115,10 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - ``doc/trim_drift.md`` (schematic): spread 3.0 %, loads through ω·R2·C2 40 %, switch
        capacitance 20 %, off conduction 12 %, pfet 8 %;
        span held, step missed at ff_hot and ff cold (pending ``trim_step``,
-       ``trim_step_supply``, ``trim_step_ff_cold``); balance codes 13 to 18; the crossings run on
-       the present cells stopped after five of seven (pending ``crossings_record``: step 0.1020 dB
-       at ss with res and cap low, cold)
+       ``trim_step_supply``, ``trim_step_ff_cold``); balance codes 13 to 18; ``make crossings``
+       (core extracted, ``doc/crossings.md``): every block works at the seven crossings, every
+       row met but the step, 0.1009 to 0.1025 dB at four of them (pending ``crossings_record``);
+       span ≥ 3.009 dB, balance 12 to 18
    * - R14
      - decisions 100 ns after a code change, DC-step limit written at 200 ns
      - high

@@ -88,9 +88,11 @@ extracted, `doc/trim_mismatch.md`): the largest step has median 0.1047 dB, 10 % 
 0.1068, range 0.1024 to 0.1116 dB, over 0.1 dB on 100 of 100 samples; the span 3.052 to 3.133 dB
 (median 3.086), under 3.0 dB on none. The strips' mismatch widens the steps on every die (review
 finding R3): the calibrated imbalance moves by half the largest step at most, 0.056 dB.
-The crossings: `doc/crossings.md` is the earlier record (schematic core, before the crossbar);
-the run on the present cells was stopped after five of seven crossings, and its trim figures
-stand in `signoff/pending` (`crossings_record`).
+The crossings (`make crossings`, `doc/crossings.md`, tree at bdfb173, core extracted, the
+other blocks schematic): `trim`, `det`, `cmp`, `startup` and the bias bench run at all seven and
+meet every row but the trim's step, 0.1020 dB at ss with res and cap low at −40 °C, 0.1009 at
+85 °C, 0.1017 at ff hot with 1.62 V and 0.1025 at ff cold; span 3.009 to 3.146 dB, balance
+codes 12 to 18 (`signoff/pending`, `crossings_record`).
 
 ## Curves
 

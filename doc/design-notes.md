@@ -39,7 +39,7 @@ moved with R_on over supply and temperature, and the balance code with it. Fix: 
 (XMPT, gate at VSS) in R1's leg takes the same share of R1. The drift runs below show what is
 left: its part of the balance is +0.27 dB at ss cold and hot alike, the switches' +0.01 dB cold
 and −0.48 dB hot, so a pfet does not track lvt nfets over temperature; the balance stays within
-codes 13 to 18 at the corners (`trim`, extracted core) and 12 to 18 at the crossings (schematic).
+codes 13 to 18 at the corners and 12 to 18 at the crossings (`trim`, extracted core, `make crossings`).
 
 **The trim's drift, term by term (R13).** One `.ac` copy a cause, the rest frozen at tt
 (`benches/trim_drift.sp`, `make trim-drift`, `doc/trim_drift.md`; schematic cells as committed,
@@ -106,6 +106,14 @@ was 196 ns at tt and 489 ns at ss_cold, over the 400 ns row. Cause: VDB, from a 
 into 0.8 pF of decoupling, was still slewing 0.9 µs after VDD at ss_cold. Fix: the replica at
 20 µA (the same current density, eight times a follower) and 0.2 pF of decoupling, which the
 detectors' 100 kΩ bias resistors make enough; 141 to 231 ns over the four corners.
+
+**The VDB replica kept the followers' old width.** When the NMOS followers went from W = 16
+to 10 with the crossbar, the replica's nfet stayed at eight times 16 µm, and with no tone the
+NMOS followers' sources sat 30 mV below the PMOS followers' at tt (an `.op` of `balun_bias` and
+`balun_det`, scratch deck). Fix: the replica's nfet at eight times 10 µm; 16 mV at tt, 7.5 mV of
+it the followers' larger V_DS (the same `.op` on one nfet at both V_DS). On the extracted core
+`trim` at ss_hot then read span 3.0042 dB (3.0050 before; VDB 20 mV higher moves the followers'
+gate capacitance) and `swap_ac` at tt a load of 68.5 fF.
 
 **Detector and comparator offsets four to nine times their budgets.** The mismatch run
 of `detcmp` (30 fixed seeds, tt, first cut) gave σ 6.1 mV for the detector pair at 88 mV (budget
