@@ -17,7 +17,9 @@ predicts. Writes doc/review-cases.md (generated; failures are recorded, not hidd
   r2m_off                 balance moved by about 0.5 dB (5 codes, R7)
   rstn_at_vdd             RSTN released at 100 ns, as VDD becomes valid (R11)
 
-Usage: python3 scripts/review_cases.py [-j N] [CASE ...]   (default: all, 4 at once)
+Usage: python3 scripts/review_cases.py [-j N] [--add] [CASE ...]   (default: all, 4 at once)
+  --add  rerun the cases named and keep the other cases' rows of doc/review-cases.md, which
+         must come from the same tree (the header names it)
 """
 import concurrent.futures
 import math
@@ -178,7 +180,21 @@ def main():
     jobs = 4
     if args[:1] == ["-j"]:
         jobs, args = int(args[1]), args[2:]
+    add = args[:1] == ["--add"]
+    if add:
+        args = args[1:]
     names = args or list(CASES)
+    tree = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    kept = {}
+    if add:
+        old = open(OUT).read()
+        if f"on the tree at {tree}" not in old or "-dirty" in tree:
+            sys.exit(f"review_cases --add: {OUT} does not come from the clean tree {tree}")
+        for ln in old.splitlines():
+            name = ln[2:].split(":", 1)[0] if ln.startswith("| ") else ""
+            if name in CASES and name not in names:
+                kept[name] = ln
     for n in names:
         if n not in CASES:
             sys.exit(f"review_cases: no case {n}")
@@ -195,7 +211,7 @@ def main():
                 failed.append((futs[f], str(ex).splitlines()[0]))
     results.sort(key=lambda r: names.index(r["name"]))
     lines = ["# Review cases of the calibration (generated)", "",
-             "Written by `scripts/review_cases.py` (`make review-cases`); do not edit. Each case ran",
+             f"Written by `scripts/review_cases.py` (`make review-cases`) on the tree at {tree}; do not edit. Each case ran",
              "in a test copy of the project under build/review/, with its stimulus planted in the",
              "copy only; `signoff sim` of `trim` and `cal` at tt in that copy: the drawn core extracted, "
              "the other blocks schematic.",
@@ -204,15 +220,17 @@ def main():
              "| case | planted | balance x (trim) | searches A, B: planned | measured | final code | "
              "imbalance planned (dB) | measured (dB) |",
              "|---|---|---|---|---|---|---|---|"]
+    rows = dict(kept)
     for r in results:
         c = r["cal"]
-        lines.append(
+        rows[r["name"]] = (
             f"| {r['name']}: {r['about']} | {r['planted']} | {r['x']:.2f} | "
             f"{r['ca_pred']}, {r['cb_pred']} | {int(c['code_a'])}, {int(c['code_b'])} | "
             f"{int(c['code'])}{' + HALF' if c['half'] else ''} | {r['pred_db']:+.3f} | "
             f"{c['imbalance_db']:+.4f} |")
     for n, why in failed:
-        lines.append(f"| {n}: {CASES[n][0]} | run failed: {why} | | | | | | |")
+        rows[n] = f"| {n}: {CASES[n][0]} | run failed: {why} | | | | | | |"
+    lines += [rows[n] for n in CASES if n in rows]
     lines += ["", "Planned: A ends on floor(x - e - 0.004 e^2), B on floor(x + e - 0.004 e^2), each "
               "clipped to 0..31 (architecture, *Calibration*; review findings R15, R16); the "
               "planned imbalance is the trim bench's imbalance at their mean (HALF as half a step).",
