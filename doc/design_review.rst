@@ -54,9 +54,9 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - the search truncates instead of rounding
      - high
      - HALF; with two searches h = cA + cB + 1, code = h >> 1, HALF = h & 1
-     - ``cal`` at four corners, CI; review cases ``half_up`` and ``half_down`` (not run); the
+     - ``cal`` at four corners, CI; review cases ``half_up`` and ``half_down``; the
        logic bench comes with the model
-     - ``cal`` ends on 15 + HALF at tt (+0.0021 dB), 13 + HALF at ss_cold (+0.058), 18 at ss_hot (+0.024), 16 + HALF at ff_hot (−0.026); ``trim_half`` 0.479 to 0.491 of a step; the half-step review cases were not run
+     - ``cal`` ends on 15 + HALF at tt (+0.0021 dB), 13 + HALF at ss_cold (+0.058), 18 at ss_hot (+0.024), 16 + HALF at ff_hot (−0.026); ``trim_half`` 0.479 to 0.491 of a step; review cases (test copies, balance moved by half a step with a kit resistor): balance 15.92 ends on 15 and 16, code 16, +0.0024 dB (14 + HALF, −0.041 planned: B decided one code higher); balance 14.92 ends on 14 + HALF, −0.0472 dB against −0.041
    * - R6
      - the shared current's 2nd harmonic biases peak detectors
      - medium
@@ -69,7 +69,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - high
      - DN on INP, DP on INN, Q = 1 when OUTN is larger; search B inverts Q
      - ``cmp`` (``cmp_sign``) at four corners, CI; review case ``r2m_off``
-     - ``cmp_sign`` 1 at four corners; every ``cal`` ends within 0.06 dB; review case ``r2m_off`` not run
+     - ``cmp_sign`` 1 at four corners; every ``cal`` ends within 0.06 dB; review case ``r2m_off`` (balance moved 5 codes up, to 20.41, test copy): both searches end on 20, 20 + HALF, −0.0007 dB against +0.009 planned
    * - R8
      - erratum in the seed paper's expanded drain gain
      - low
@@ -97,7 +97,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - AC coupling with short bias time constants behind the crossbar
      - ``det`` (``det_dcstep``, ``det_turnon``) and ``wake`` at four corners, CI; review case
        ``rstn_at_vdd``
-     - ``det_dcstep`` 0.19 to 0.32 µV at 200 ns, ``det_turnon`` 112 to 224 ns; ``wake`` ends on the same codes as ``cal`` at every corner, −0.026 to +0.059 dB, 1.885 µs; review case ``rstn_at_vdd`` not run
+     - ``det_dcstep`` 0.19 to 0.32 µV at 200 ns, ``det_turnon`` 112 to 224 ns; ``wake`` ends on the same codes as ``cal`` at every corner, −0.026 to +0.059 dB, 1.885 µs; review case ``rstn_at_vdd`` (RSTN released at 100 ns as VDD becomes valid, test copy): both searches end on 15, 15 + HALF, +0.0020 dB, as at 500 ns
    * - R12
      - detector and comparator offsets six times the sizing (measured, 9 of 16 samples over
        1.0 dB)
@@ -126,7 +126,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        filter, 0.4 pF hold
      - ``det`` (``det_dec8`` … ``det_dec1``, ``det_swap``) at four corners, CI; review case
        ``bit3_edge``
-     - worst decision error 0.049 of a step (bit 2 at ss_hot), all ≤ 0.037 elsewhere: met; review case ``bit3_edge``: balance moved to 8.30 with a kit resistor on an output (test copy): both searches end on 8, the mean 8 + HALF, +0.0175 dB against +0.022 planned
+     - worst decision error 0.049 of a step (bit 2 at ss_hot), all ≤ 0.037 elsewhere: met; review case ``bit3_edge``: balance moved to 8.30 with a kit resistor on an output (test copy): balance 8.28: both searches end on 8, the mean 8 + HALF, +0.0196 dB against +0.024 planned
    * - R15
      - residual budget did not fit; overrun bounded wrongly
      - high
@@ -134,13 +134,13 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        raw offsets reported, since the overrun is bounded by the balance's centring, not by
        their size
      - ``detcmp``, ``trim`` at four corners and crossings, CI; review case ``overrun``
-     - residual 0.105 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run six samples clip both searches and end on 16 with |imbalance| ≤ 0.088 dB, inside the plan's bound (|x − 16| + ½ step ≈ 0.1 dB with x near 15.5); review case ``overrun``: +7.98 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
+     - residual 0.105 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run six samples clip both searches and end on 16 with |imbalance| ≤ 0.088 dB, inside the plan's bound (|x − 16| + ½ step ≈ 0.1 dB with x near 15.5); review case ``overrun``: +8.05 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
    * - R16
      - the swap-average leaves a second-order error of one sign
      - medium
      - carried in the error budget (0.09 dB at D = 15); the model comes next
      - review cases ``offset_p12`` and ``offset_m12``; the model's sweep comes with the model
-     - review cases: ±4.56 mV (≈ ±12 codes) planted at the comparator's INP in test copies: A and B end on 0 and 28 (28 and 0) against 2 and 26 planned, so the offset read about 14 codes; both end on 14 + HALF, −0.097 dB against −0.092 planned with the 0.004·D² curvature; the model's sweep comes with the model
+     - review cases: ±4.60 mV (≈ ±12 codes) planted at the comparator's INP in test copies: A and B end on 0 and 29 (+) and on 28 and 0 (−) against 2 and 26 planned, so the offset read 13 to 14 codes; they end on 15 (−0.047 dB) and 14 + HALF (−0.097 dB) against 14 + HALF and −0.091 dB planned with the 0.004·D² curvature; the model's sweep comes with the model
    * - R17
      - the crossbar's switches are in series with the 2.4 GHz path
      - medium
