@@ -65,7 +65,7 @@ trim-drift: build
 	  build/trim_drift/ff_cold_198/spec/trim_drift/*; echo '```'; } > doc/trim_drift.md
 
 review-cases: build
-	$(PYTHON) scripts/review_cases.py
+	$(PYTHON) scripts/review_cases.py -j 2
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ predicts. Writes doc/review-cases.md (generated; failures are recorded, not hidd
   r2m_off                 balance moved by about 0.5 dB (5 codes, R7)
   rstn_at_vdd             RSTN released at 100 ns, as VDD becomes valid (R11)
 
-Usage: python3 scripts/review_cases.py [-j N] [--add] [CASE ...]   (default: all, 4 at once)
+Usage: python3 scripts/review_cases.py [-j N] [--add] [CASE ...]   (default: all, 2 at once)
   --add  rerun the cases named and keep the other cases' rows of doc/review-cases.md, which
          must come from the same tree (the header names it)
 """
@@ -177,7 +177,7 @@ def run_case(name, mv_per_code):
 
 def main():
     args = sys.argv[1:]
-    jobs = 4
+    jobs = 2
     if args[:1] == ["-j"]:
         jobs, args = int(args[1]), args[2:]
     add = args[:1] == ["--add"]

@@ -238,9 +238,9 @@ nodes and refuses it, which is now the fault's check (before the drawn core it f
 put a kit resistor of w = 5 µm on an output: ~9 kΩ is 134 µm of poly, whose own capacitance moved
 the balance by codes (15.42 to 25.01, not 15.92), and the fit ran away. Fix: w = 0.35 µm above
 3 kΩ; the balance then landed within 0.01 code. `rstn_at_vdd` failed in `cal_post`, whose window
-before reset stayed at 470 ns while RSTN rose at 100 ns; the copy now moves that window too. Four
-cases running at once were killed by the kernel for memory (about 2 GB an ngspice); the record
-runs two at a time.
+before reset stayed at 470 ns while RSTN rose at 100 ns; the copy now moves that window too. With
+four cases at once the kernel killed two runs for memory (the ngspice it killed held 2 GB); the
+record runs two at a time.
 
 ## ngspice practice in the benches
 
