@@ -49,21 +49,21 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - high
      - swap-and-average (R12); the block rows keep their limits on the residual
      - ``detcmp``, 30 seeds at tt, CI
-     - residual σ after the swap-and-average: pair 0.027 mV (88 mV), 0.028 mV (60 mV), comparator 0.113 mV, together 0.105 mV: met (limits 1.5, 1.5, 1.2, 1.9); raw, SWAP low alone: together 19.3 mV σ, reported (stretch row)
+     - residual σ after the swap-and-average: pair 0.027 mV (88 mV), 0.028 mV (60 mV), comparator 0.102 mV, together 0.108 mV: met (limits 1.5, 1.5, 1.2, 1.9); raw, SWAP low alone: together 19.1 mV σ, reported (stretch row)
    * - R5
      - the search truncates instead of rounding
      - high
      - HALF; with two searches h = cA + cB + 1, code = h >> 1, HALF = h & 1
      - ``cal`` at four corners, CI; review cases ``half_up`` and ``half_down``; the
        logic bench comes with the model
-     - ``cal`` ends on 15 + HALF at tt (+0.0021 dB), 13 + HALF at ss_cold (+0.058), 18 at ss_hot (+0.024), 16 + HALF at ff_hot (−0.026); ``trim_half`` 0.479 to 0.491 of a step; review cases (test copies, balance moved by half a step with a kit resistor): balance 15.92 ends on 15 and 16, code 16, +0.0024 dB (14 + HALF, −0.041 planned: B decided one code higher); balance 14.92 ends on 14 + HALF, −0.0472 dB against −0.041
+     - ``cal`` ends on 15 + HALF at tt (+0.0020 dB), 13 + HALF at ss_cold (+0.058), 18 at ss_hot (+0.024), 16 + HALF at ff_hot (−0.026); ``trim_half`` 0.479 to 0.491 of a step; review cases (test copies, balance moved by half a step with a kit resistor): balance 15.92 ends on 15 and 16, code 16, +0.0024 dB (14 + HALF, −0.041 planned: B decided one code higher); balance 14.92 ends on 14 + HALF, −0.0472 dB against −0.041
    * - R6
      - the shared current's 2nd harmonic biases peak detectors
      - medium
      - peak-to-peak detection, the positive peak of one output averaged with the negative peak
        of the other
      - ``lin`` (``h2_pct``) and ``cal`` at tt against the balance of ``trim``, CI
-     - h2 0.86 % at 150 mV (``lin``, tt); ``cal`` at tt ends at 15 + HALF, +0.0021 dB, where ``trim`` puts the balance between 15 and 16 (balance code 15)
+     - h2 0.86 % at 150 mV (``lin``, tt); ``cal`` at tt ends at 15 + HALF, +0.0020 dB, where ``trim`` puts the balance between 15 and 16 (balance code 15)
    * - R7
      - the comparator's sign not pinned down
      - high
@@ -90,14 +90,14 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - medium
      - the phase budgeted itself, ≥ 172° at ss_hot on the schematic
      - ``trim`` (``trim_phase``, ``trim_phase_drawn``) and ``cal`` at four corners, CI
-     - ``trim`` phase at balance 175.01 to 175.67°, ``cal`` 174.76 to 175.35° (ss_hot the least); ≥ 172° at the slow corners met; the stretch row phase error ≤ 5° misses at ss_hot and ss_cold (5.245° and 5.03°)
+     - ``trim`` phase at balance 175.01 to 175.67°, ``cal`` 174.75 to 175.35° (ss_hot the least); ≥ 172° at the slow corners met; the stretch row phase error ≤ 5° misses at ss_hot and ss_cold (5.245° and 5.03°)
    * - R11
      - code steps move the outputs' DC into the detectors
      - high
      - AC coupling with short bias time constants behind the crossbar
      - ``det`` (``det_dcstep``, ``det_turnon``) and ``wake`` at four corners, CI; review case
        ``rstn_at_vdd``
-     - ``det_dcstep`` 0.19 to 0.32 µV at 200 ns, ``det_turnon`` 112 to 224 ns; ``wake`` ends on the same codes as ``cal`` at every corner, −0.026 to +0.059 dB, 1.885 µs; review case ``rstn_at_vdd`` (RSTN released at 100 ns as VDD becomes valid, test copy): both searches end on 15, 15 + HALF, +0.0020 dB, as at 500 ns
+     - ``det_dcstep`` 0.19 to 0.32 µV at 200 ns, ``det_turnon`` 111 to 222 ns; ``wake`` ends on the same codes as ``cal`` at every corner, −0.026 to +0.058 dB, 1.885 µs; review case ``rstn_at_vdd`` (RSTN released at 100 ns as VDD becomes valid, test copy): both searches end on 15, 15 + HALF, +0.0020 dB, as at 500 ns
    * - R12
      - detector and comparator offsets six times the sizing (measured, 9 of 16 samples over
        1.0 dB)
@@ -126,7 +126,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        filter, 0.4 pF hold
      - ``det`` (``det_dec8`` … ``det_dec1``, ``det_swap``) at four corners, CI; review case
        ``bit3_edge``
-     - worst decision error 0.049 of a step (bit 2 at ss_hot), all ≤ 0.037 elsewhere: met; review case ``bit3_edge``: balance moved to 8.30 with a kit resistor on an output (test copy): balance 8.28: both searches end on 8, the mean 8 + HALF, +0.0196 dB against +0.024 planned
+     - worst decision error 0.046 of a step (bit 2 at ss_hot), all ≤ 0.037 elsewhere: met; review case ``bit3_edge``: balance moved to 8.30 with a kit resistor on an output (test copy): balance 8.28: both searches end on 8, the mean 8 + HALF, +0.0196 dB against +0.024 planned
    * - R15
      - residual budget did not fit; overrun bounded wrongly
      - high
@@ -134,7 +134,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        raw offsets reported, since the overrun is bounded by the balance's centring, not by
        their size
      - ``detcmp``, ``trim`` at four corners and crossings, CI; review case ``overrun``
-     - residual 0.105 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run six samples clip both searches and end on 16 with |imbalance| ≤ 0.088 dB, inside the plan's bound (|x − 16| + ½ step ≈ 0.1 dB with x near 15.5); review case ``overrun``: +8.05 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
+     - residual 0.108 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run six samples clip both searches and end on 16 with |imbalance| ≤ 0.088 dB, inside the plan's bound (|x − 16| + ½ step ≈ 0.1 dB with x near 15.5); review case ``overrun``: +8.05 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
    * - R16
      - the swap-average leaves a second-order error of one sign
      - medium
@@ -147,7 +147,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - NMOS crossbar at VSS, θ ≤ 0.2 at ss_cold; both followers behind one coupling
      - ``swap_ac`` at four corners and 30 seeds (``det_load_p``, ``det_load_n``,
        ``swap_theta``, ``swap_gain_mm``), CI; ``cal`` phase at ss_hot
-     - load 65.8 to 68.2 fF per output (worst state, off), θ 0.147 at ss_cold (0.218 at ss_hot, where no row is written), state-to-state path gain at most 0.079 % over 30 seeds: met; ``cal`` phase at ss_hot 174.76° (≥ 172°)
+     - load 66.1 to 68.5 fF per output (worst state, off), θ 0.147 at ss_cold (0.218 at ss_hot, where no row is written), state-to-state path gain at most 0.079 % over 30 seeds: met; ``cal`` phase at ss_hot 174.75° (≥ 172°)
    * - C1
      - gain and phase on the extracted core were judged nowhere
      - medium
@@ -160,4 +160,4 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - medium
      - ``det_turnon`` from off; ``wake`` judges a second calibration after a one-clock RSTN pulse
      - ``det``, ``wake`` at four corners, CI
-     - ``det_turnon`` 112 to 224 ns (≤ 400); ``wake`` −0.026 to +0.059 dB in 1.885 µs at every corner: met
+     - ``det_turnon`` 111 to 222 ns (≤ 400); ``wake`` −0.026 to +0.058 dB in 1.885 µs at every corner: met

@@ -33,7 +33,7 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 88ccc2e (`signoff run signoff/balun.toml`, 2026-12-25),
+From `.ci/run` on a clean clone of commit e523193 (`signoff run signoff/balun.toml`, 2026-12-26),
 copied from `build/signoff/balun/spec/table.md`, with a column added here that says what the core
 was in the row's bench: **extracted** (the drawn `balun_core` through Magic's capacitance
 extraction, in `trim`, `cal`, `wake`, `lin`, `noise`, `startup` and `bias`) or absent (the
@@ -46,16 +46,16 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 2.4 GHz, source output OUTP, after calibration | at least -8 | -5.28 | dB | ff_hot | -5.28 | -5.036 | met on the schematic | extracted |
-| Gain at 2.4 GHz, drain output OUTN, after calibration | at least -8 | -5.305 | dB | ff_hot | -5.305 | -5.034 | met on the schematic | extracted |
-| Main function, typical: amplitude imbalance after calibration | at least -1, at most 1 | 0.0021 | dB | tt | 0.0021 | 0.0021 | met on the schematic | extracted |
-| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0257 | 0.0584 | met on the schematic | extracted |
-| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 0.0878 | dB | tt sample 14 | -0.0515 | 0.0878 | met on the schematic | extracted |
-| Amplitude imbalance before trim, at the reset code (reported only) | no limit | 0.0531 | dB | tt | -0.17 | 0.3058 | measured on the schematic (stretch) | extracted |
+| Gain at 2.4 GHz, drain output OUTN, after calibration | at least -8 | -5.306 | dB | ff_hot | -5.306 | -5.034 | met on the schematic | extracted |
+| Main function, typical: amplitude imbalance after calibration | at least -1, at most 1 | 0.002 | dB | tt | 0.002 | 0.002 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0258 | 0.0584 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 0.0878 | dB | tt sample 14 | -0.0516 | 0.0878 | met on the schematic | extracted |
+| Amplitude imbalance before trim, at the reset code (reported only) | no limit | 0.053 | dB | tt | -0.17 | 0.3058 | measured on the schematic (stretch) | extracted |
 | Phase difference OUTN against OUTP at 2.4 GHz | at least 170, at most 190 | 174.75 | deg | ss_hot | 174.75 | 175.35 | met on the schematic | extracted |
 | Stretch: phase error from 180 degrees | at most 5 | 5.245 | deg | ss_hot | 4.651 | 5.245 | missed on the schematic (stretch) | extracted |
 | Calibration done after reset release, 20 MHz clock | at most 2 | 1.8751 | us | ss_cold | 1.875 | 1.8751 | met on the schematic | extracted |
-| Mean supply current while calibrating | at most 7 | 5.2796 | mA | tt | 5.2796 | 5.2796 | met on the schematic | extracted |
-| Imbalance range of the 5-bit trim at 2.4 GHz | at least 3 | 3.005 | dB | ss_hot | 3.005 | 3.1309 | met on the schematic | extracted |
+| Mean supply current while calibrating | at most 7 | 5.2797 | mA | tt | 5.2797 | 5.2797 | met on the schematic | extracted |
+| Imbalance range of the 5-bit trim at 2.4 GHz | at least 3 | 3.0042 | dB | ss_hot | 3.0042 | 3.1306 | met on the schematic | extracted |
 | Largest imbalance step between adjacent trim codes at 2.4 GHz | at most 0.1 | 0.1017 | dB | ff_hot | 0.0983 | 0.1017 | missed on the schematic | extracted |
 | Gain change at 150 mV peak input against small signal, worse output | at least -1, at most 1 | 0.0361 | dB | tt | 0.0361 | 0.0361 | met on the schematic | extracted |
 | Stretch: noise figure from 50 ohm, estimated from .noise | at most 12 | 4.84 | dB | ss_hot | 4.01 | 4.84 | met on the schematic (stretch) | extracted |
@@ -68,24 +68,24 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
-| Imbalance after a second calibration, woken by a one-clock RSTN pulse after DONE | at least -1, at most 1 | 0.0585 | dB | ss_cold | -0.0258 | 0.0585 | met on the schematic | extracted |
+| Imbalance after a second calibration, woken by a one-clock RSTN pulse after DONE | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0259 | 0.0584 | met on the schematic | extracted |
 | Second calibration done within 2 us of its reset release | at most 2 | 1.8851 | us | ss_cold | 1.885 | 1.8851 | met on the schematic | extracted |
-| Gain at 2.4 GHz, OUTP, at the code nearest balance (.ac of the RF path) | at least -8 | -5.289 | dB | ff_hot | -5.289 | -4.991 | met on the schematic | extracted |
-| Gain at 2.4 GHz, OUTN, at the code nearest balance (.ac of the RF path) | at least -8 | -5.257 | dB | ff_hot | -5.257 | -5.027 | met on the schematic | extracted |
+| Gain at 2.4 GHz, OUTP, at the code nearest balance (.ac of the RF path) | at least -8 | -5.289 | dB | ff_hot | -5.289 | -4.992 | met on the schematic | extracted |
+| Gain at 2.4 GHz, OUTN, at the code nearest balance (.ac of the RF path) | at least -8 | -5.257 | dB | ff_hot | -5.257 | -5.028 | met on the schematic | extracted |
 | Phase OUTN against OUTP at 2.4 GHz, code nearest balance (.ac of the RF path) | at least 170, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.67 | met on the schematic | extracted |
-| Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.36 | met on the schematic | extracted |
+| Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.37 | met on the schematic | extracted |
 | Real admittance of the trim array with every branch off, per cent of all on (R1) | at most 1 | 0.532 | % | ss_hot | 0.236 | 0.532 | met on the schematic | extracted |
-| Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | 0.0022 | dB | ss_cold | -0.0002 | 0.0022 | met on the schematic | extracted |
-| Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 223.8 | ns | ss_cold | 111.92 | 223.8 | met on the schematic | schematic (no core) |
-| Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 86.5 | ns | ss_hot | 53.1 | 86.5 | met on the schematic | schematic (no core) |
-| Detector pair's residual 200 ns after the DC step of an 8-code change (R11) | at most 20 | 0.32141 | uV | ff_hot | 0.19206 | 0.32141 | met on the schematic | schematic (no core) |
-| Detector pair supply current, on | at most 300 | 21.686 | uA | ff_hot | 12.078 | 21.686 | met on the schematic | schematic (no core) |
-| Detector pair supply current, powered down | at most 1 | 0.42857 | uA | ss_hot | 0.3211 | 0.42857 | met on the schematic | schematic (no core) |
-| Bias block supply current, core at the reset code | at most 600 | 419.24 | uA | ff_hot | 191.4 | 419.24 | met on the schematic | extracted |
+| Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | 0.0024 | dB | ss_cold | -0.0002 | 0.0024 | met on the schematic | extracted |
+| Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 221.7 | ns | ss_cold | 110.72 | 221.7 | met on the schematic | schematic (no core) |
+| Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 85.2 | ns | ss_hot | 52.5 | 85.2 | met on the schematic | schematic (no core) |
+| Detector pair's residual 200 ns after the DC step of an 8-code change (R11) | at most 20 | 0.31982 | uV | ff_hot | 0.19058 | 0.31982 | met on the schematic | schematic (no core) |
+| Detector pair supply current, on | at most 300 | 22.286 | uA | ff_hot | 12.249 | 22.286 | met on the schematic | schematic (no core) |
+| Detector pair supply current, powered down | at most 1 | 0.45176 | uA | ss_hot | 0.33757 | 0.45176 | met on the schematic | schematic (no core) |
+| Bias block supply current, core at the reset code | at most 600 | 419.18 | uA | ff_hot | 191.36 | 419.18 | met on the schematic | extracted |
 | Core current within 1 % of its final value after VDD is valid (100 ns ramp) | at most 400 | 272 | ns | ss_cold | 136 | 272 | met on the schematic | extracted |
 | Code nearest balance at 2.4 GHz, 16 +- 4 (the swap-and-average's overrun bound, R15) | at least 12, at most 20 | 13 |  | ss_cold | 13 | 18 | met on the schematic | extracted |
-| Trim range at 2.4 GHz, ss hot and ff hot at both supply ends | at least 3 | 3.005 | dB | ss_hot vdd=1.62 | 3.005 | 3.1337 | met on the schematic | extracted |
-| Trim range at 2.4 GHz, ff at -40 C and 1.98 V | at least 3 | 3.1466 | dB | ff_hot temp=-40 | 3.1466 | 3.1466 | met on the schematic | extracted |
+| Trim range at 2.4 GHz, ss hot and ff hot at both supply ends | at least 3 | 3.0042 | dB | ss_hot vdd=1.62 | 3.0042 | 3.1333 | met on the schematic | extracted |
+| Trim range at 2.4 GHz, ff at -40 C and 1.98 V | at least 3 | 3.1463 | dB | ff_hot temp=-40 | 3.1463 | 3.1463 | met on the schematic | extracted |
 | Largest trim step at 2.4 GHz, ss hot and ff hot at both supply ends | at most 0.1 | 0.1017 | dB | ff_hot vdd=1.62 | 0.0983 | 0.1017 | missed on the schematic | extracted |
 | Largest trim step at 2.4 GHz, ff at -40 C and 1.98 V | at most 0.1 | 0.1025 | dB | ff_hot temp=-40 | 0.1025 | 0.1025 | missed on the schematic | extracted |
 | Off trim array's real admittance, per cent of all on, ss hot and ff hot at both supply ends | at most 1 | 0.532 | % | ss_hot vdd=1.62 | 0.236 | 0.532 | met on the schematic | extracted |
@@ -94,27 +94,27 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Code nearest balance, ff at -40 C and 1.98 V, 16 +- 4 | at least 12, at most 20 | 14 |  | ff_hot temp=-40 | 14 | 14 | met on the schematic | extracted |
 | HALF against the step from code 16 to 17 at 2.4 GHz (the rounding of R5) | at least 0.45, at most 0.55 | 0.479 |  | ss_hot | 0.479 | 0.491 | met on the schematic | extracted |
 | Q = 1 with OUTN 0.5 dB larger, Q = 0 with OUTP 0.5 dB larger, at every clock, through the detector pair (R7) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (no core) |
-| CMP_CLK rising to Q at 50 %, 0.5 dB input (~2 mV at the comparator), worse sign | at most 10 | 2.02 | ns | ss_cold | 0.75 | 2.02 | met on the schematic | schematic (no core) |
-| Comparator supply current, CMP_CLK low, 300 ns after a decision | at most 1 | 0.18955 | uA | ff_hot | 0.00080134 | 0.18955 | met on the schematic | schematic (no core) |
-| Detector pair offset referred to the RF amplitude, equal 88 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.026783 | mV | tt, sigma of 30 samples | 0.026783 | 0.026783 | met on the schematic | schematic (no core) |
-| Detector pair offset referred to the RF amplitude, equal 60 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.027907 | mV | tt, sigma of 30 samples | 0.027907 | 0.027907 | met on the schematic | schematic (no core) |
-| Comparator offset referred to the RF amplitude through the detector gain, after the swap-and-average (R4, R12) | at most 1.2 | 0.11305 | mV | tt, sigma of 30 samples | 0.11305 | 0.11305 | met on the schematic | schematic (no core) |
-| Detector pair and comparator together, referred to the RF amplitude at 88 mV, after the swap-and-average (R4, R12) | at most 1.9 | 0.10458 | mV | tt, sigma of 30 samples | 0.10458 | 0.10458 | met on the schematic | schematic (no core) |
+| CMP_CLK rising to Q at 50 %, 0.5 dB input (~2 mV at the comparator), worse sign | at most 10 | 2.05 | ns | ss_cold | 0.75 | 2.05 | met on the schematic | schematic (no core) |
+| Comparator supply current, CMP_CLK low, 300 ns after a decision | at most 1 | 0.18806 | uA | ff_hot | 0.00082065 | 0.18806 | met on the schematic | schematic (no core) |
+| Detector pair offset referred to the RF amplitude, equal 88 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.026954 | mV | tt, sigma of 30 samples | 0.026954 | 0.026954 | met on the schematic | schematic (no core) |
+| Detector pair offset referred to the RF amplitude, equal 60 mV inputs, after the swap-and-average (R4, R12) | at most 1.5 | 0.028161 | mV | tt, sigma of 30 samples | 0.028161 | 0.028161 | met on the schematic | schematic (no core) |
+| Comparator offset referred to the RF amplitude through the detector gain, after the swap-and-average (R4, R12) | at most 1.2 | 0.10188 | mV | tt, sigma of 30 samples | 0.10188 | 0.10188 | met on the schematic | schematic (no core) |
+| Detector pair and comparator together, referred to the RF amplitude at 88 mV, after the swap-and-average (R4, R12) | at most 1.9 | 0.10755 | mV | tt, sigma of 30 samples | 0.10755 | 0.10755 | met on the schematic | schematic (no core) |
 | The offset search of detcmp ended inside its +-128 mV range | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic (no core) |
-| DN - DP off its settled value at the bit-3 decision, 100 ns after an 8-code change (DC and amplitude), in code steps (R14) | at most 0.125 | 0.03674 |  | ff_hot | 0.0026153 | 0.03674 | met on the schematic | schematic (no core) |
-| The same at the bit-2 decision, after a 4-code change, kickback of the decision before included (R14) | at most 0.125 | 0.048816 |  | ss_hot | 0.0043008 | 0.048816 | met on the schematic | schematic (no core) |
-| The same at the bit-1 decision, after a 2-code change (R14) | at most 0.125 | 0.034719 |  | ff_hot | 3.3922e-05 | 0.034719 | met on the schematic | schematic (no core) |
-| The same at the bit-0 decision, after a 1-code change (R14) | at most 0.125 | 0.035121 |  | ff_hot | 0.0022725 | 0.035121 | met on the schematic | schematic (no core) |
-| The same at bit 4 of search B, 200 ns after the return to code 16 with SWAP rising (R14) | at most 0.125 | 0.035581 |  | ff_hot | 0.0048011 | 0.035581 | met on the schematic | schematic (no core) |
-| Capacitance of the detector pair and crossbar at OUTP, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.171 | fF | tt | 65.806 | 68.171 | met on the schematic | schematic (no core) |
-| Capacitance of the detector pair and crossbar at OUTN, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.171 | fF | tt | 65.806 | 68.171 | met on the schematic | schematic (no core) |
-| omega*R_on*C across the crossbar's on switches, worst path, 2.4 GHz (R17) | at most 0.2 | 0.14707 |  | ss_cold | 0.14707 | 0.14707 | met on the schematic | schematic (no core) |
-| Largest difference between the two SWAP states' path gains to one follower gate, every mismatch sample (R17) | at most 0.2 | 0.078946 | % | tt sample 7 | 0.0024534 | 0.078946 | met on the schematic | schematic (no core) |
-| Detector pair and comparator after the swap-and-average, referred to the RF amplitude at 88 mV (R12, R15) | at most 0.6 | 0.10458 | mV | tt, sigma of 30 samples | 0.10458 | 0.10458 | met on the schematic | schematic (no core) |
-| Reported: detector pair and comparator with SWAP low alone, before the average; the overrun it can cause is bounded by the balance's centring (R15) | at most 1.9 | 19.315 | mV | tt, sigma of 30 samples | 19.315 | 19.315 | missed on the schematic (stretch) | schematic (no core) |
+| DN - DP off its settled value at the bit-3 decision, 100 ns after an 8-code change (DC and amplitude), in code steps (R14) | at most 0.125 | 0.036657 |  | ff_hot | 0.0027977 | 0.036657 | met on the schematic | schematic (no core) |
+| The same at the bit-2 decision, after a 4-code change, kickback of the decision before included (R14) | at most 0.125 | 0.046317 |  | ss_hot | 0.0037604 | 0.046317 | met on the schematic | schematic (no core) |
+| The same at the bit-1 decision, after a 2-code change (R14) | at most 0.125 | 0.034896 |  | ff_hot | 0.00022523 | 0.034896 | met on the schematic | schematic (no core) |
+| The same at the bit-0 decision, after a 1-code change (R14) | at most 0.125 | 0.035156 |  | ff_hot | 0.0022582 | 0.035156 | met on the schematic | schematic (no core) |
+| The same at bit 4 of search B, 200 ns after the return to code 16 with SWAP rising (R14) | at most 0.125 | 0.035444 |  | ff_hot | 0.0046006 | 0.035444 | met on the schematic | schematic (no core) |
+| Capacitance of the detector pair and crossbar at OUTP, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.475 | fF | tt | 66.092 | 68.475 | met on the schematic | schematic (no core) |
+| Capacitance of the detector pair and crossbar at OUTN, worst of SWAP low, high and off, 2.4 GHz (R17) | at most 70 | 68.475 | fF | tt | 66.092 | 68.475 | met on the schematic | schematic (no core) |
+| omega*R_on*C across the crossbar's on switches, worst path, 2.4 GHz (R17) | at most 0.2 | 0.14727 |  | ss_cold | 0.14727 | 0.14727 | met on the schematic | schematic (no core) |
+| Largest difference between the two SWAP states' path gains to one follower gate, every mismatch sample (R17) | at most 0.2 | 0.079014 | % | tt sample 7 | 0.0024512 | 0.079014 | met on the schematic | schematic (no core) |
+| Detector pair and comparator after the swap-and-average, referred to the RF amplitude at 88 mV (R12, R15) | at most 0.6 | 0.10755 | mV | tt, sigma of 30 samples | 0.10755 | 0.10755 | met on the schematic | schematic (no core) |
+| Reported: detector pair and comparator with SWAP low alone, before the average; the overrun it can cause is bounded by the balance's centring (R15) | at most 1.9 | 19.128 | mV | tt, sigma of 30 samples | 19.128 | 19.128 | missed on the schematic (stretch) | schematic (no core) |
 
-`signoff run signoff/balun_core.toml` in the same CI run (the drawn core): Magic and KLayout DRC clean,
-netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.005 dB at ss_hot (met, at least 3),
+`signoff run signoff/balun_core.toml` in the same run (the drawn core): Magic and KLayout DRC clean,
+netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.0042 dB at ss_hot (met, at least 3),
 `trim_gain_p_drawn` and `trim_gain_n_drawn` −5.289 and −5.257 dB at ff_hot (met), `trim_phase_drawn`
 175.01° at ss_hot (met), `trim_step_drawn` 0.1017 dB at ff_hot (missed, pending); the planted layout
 fault caught by LVS.
@@ -146,10 +146,9 @@ and delay tables into `build/tables`, `doc/gmid.png`), `make signoff` (every con
 `signoff/`), `make plots` (`doc/trim.png`, `doc/cal.png` from the last sign-off run), and the
 records outside CI, each written to `doc/` by its generator, failures too: `make crossings`,
 `make trim-mismatch`, `make trim-drift`, `make review-cases`. `.ci/run` is the whole CI:
-73 minutes on this machine's 8 cores, on a clean clone of commit
-88ccc2e, 2026-12-25, while the record runs (`make trim-mismatch`, `make crossings`, `make trim-drift`,
-`make review-cases`) shared the cores for most of it; the run before it, on commit b3a8fac with 7 ps steps, took 49 minutes. `cal` and
-`wake` now step at 23 ps.
+39 minutes (2392 s) on this machine's 8 cores, on a clean clone of commit e523193, 2026-12-26,
+with nothing else running; the run before it, on 88ccc2e, took 73 minutes while record runs
+shared the cores, and one on b3a8fac with 7 ps steps 49 minutes. `cal` and `wake` step at 23 ps.
 
 ## Where things are
 

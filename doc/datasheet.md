@@ -48,31 +48,31 @@ extracted) or of the detector as committed (det, swap_ac, detcmp; schematic), at
 | block | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
 | core | M1 current at the reset code (mA) | 4.40 | 2.90 | 3.90 | 6.52 | `trim` (operating point), extracted |
-| trim | span at 2.4 GHz (dB) | 3.085 | 3.049 | 3.005 | 3.131 | `trim`, extracted |
-| trim | largest step (dB) | 0.0997 | 0.0990 | 0.0983 | **0.1017** | `trim`, extracted |
+| trim | span at 2.4 GHz (dB) | 3.085 | 3.048 | 3.004 | 3.131 | `trim`, extracted |
+| trim | largest step (dB) | 0.0996 | 0.0990 | 0.0983 | **0.1017** | `trim`, extracted |
 | trim | balance code | 15 | 13 | 18 | 17 | `trim`, extracted |
-| trim | gains OUTP / OUTN at balance (dB) | −4.99 / −5.03 | −5.16 / −5.14 | −5.06 / −5.03 | −5.29 / −5.26 | `trim`, extracted |
-| trim | phase at balance (deg) | 175.67 | 175.36 | 175.01 | 175.38 | `trim`, extracted |
+| trim | gains OUTP / OUTN at balance (dB) | −4.99 / −5.03 | −5.16 / −5.15 | −5.06 / −5.03 | −5.29 / −5.26 | `trim`, extracted |
+| trim | phase at balance (deg) | 175.67 | 175.37 | 175.01 | 175.38 | `trim`, extracted |
 | trim | Re(Y) of the array all off, % of all on | 0.34 | 0.44 | 0.53 | 0.24 | `trim`, schematic array |
-| detector pair | supply on / off (µA) | 17.0 / 0.34 | 12.1 / 0.32 | 15.2 / 0.43 | 21.7 / 0.36 | `det` |
-| detector pair | gain d(DN−DP)/d(amplitude) at 88 mV | 0.379 | 0.457 | 0.356 | 0.273 | `det` |
-| detector pair | turn-on from off (ns) | 137 | 224 | 169 | 112 | `det` |
-| detector pair | settling, 1.5 dB step (ns) | 65.8 | 84.4 | 86.5 | 53.1 | `det` |
-| detector pair | 8-code DC step, residual at 200 ns (µV) | 0.19 | 0.21 | 0.30 | 0.32 | `det` |
-| detector pair | worst decision-instant error (code steps) | 0.005 | 0.034 | 0.049 | 0.037 | `det` |
-| detector pair | load per output, worst state (fF) | 68.2 | 67.4 | 67.8 | 65.8 | `swap_ac` |
+| detector pair | supply on / off (µA) | 17.2 / 0.36 | 12.2 / 0.34 | 15.4 / 0.45 | 22.3 / 0.37 | `det` |
+| detector pair | gain d(DN−DP)/d(amplitude) at 88 mV | 0.378 | 0.456 | 0.355 | 0.276 | `det` |
+| detector pair | turn-on from off (ns) | 136 | 222 | 167 | 111 | `det` |
+| detector pair | settling, 1.5 dB step (ns) | 65.2 | 83.1 | 85.2 | 52.5 | `det` |
+| detector pair | 8-code DC step, residual at 200 ns (µV) | 0.19 | 0.21 | 0.29 | 0.32 | `det` |
+| detector pair | worst decision-instant error (code steps) | 0.005 | 0.032 | 0.046 | 0.037 | `det` |
+| detector pair | load per output, worst state (fF) | 68.5 | 68.1 | 68.2 | 66.1 | `swap_ac` |
 | crossbar | ω·R_on·C | 0.150 | 0.147 | 0.218 | 0.156 | `swap_ac` |
 
 Offsets, 30 fixed-seed mismatch samples at tt (`detcmp`, schematic), σ referred to the RF
-amplitude at 88 mV: after the swap-and-average, detector pair 0.027 mV, comparator 0.113 mV,
-together 0.105 mV (budget 0.6 mV); raw, with SWAP low alone, detector pair 7.5 mV, comparator
-17.7 mV (6.3 mV at its pins), together 19.3 mV. The raw offset moves the two searches apart and
+amplitude at 88 mV: after the swap-and-average, detector pair 0.027 mV, comparator 0.102 mV,
+together 0.108 mV (budget 0.6 mV); raw, with SWAP low alone, detector pair 7.5 mV, comparator
+17.4 mV (6.2 mV at its pins), together 19.1 mV. The raw offset moves the two searches apart and
 may clip them, which the mean absorbs; it needs no budget while the balance is centred.
 
-After calibration (`cal`, extracted core): imbalance +0.0021 dB at tt, −0.026 to +0.058 dB over the
+After calibration (`cal`, extracted core): imbalance +0.0020 dB at tt, −0.026 to +0.058 dB over the
 four corners (codes 13 + HALF to 18), and −0.052 to +0.088 dB over 16 fixed-seed mismatch samples
 at tt, in 1.875 µs; the wake after a one-clock RSTN pulse ends on the same codes in 1.885 µs.
-Gains −5.28 to −5.04 dB, phase 174.76 to 175.35° (`cal`, `wake`; the sign-off run named in the
+Gains −5.31 to −5.03 dB, phase 174.75 to 175.35° (`cal`, `wake`; the sign-off run named in the
 README).
 
 Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off and the
