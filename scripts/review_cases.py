@@ -17,9 +17,8 @@ predicts. Writes doc/review-cases.md (generated; failures are recorded, not hidd
   r2m_off                 balance moved by about 0.5 dB (5 codes, R7)
   rstn_at_vdd             RSTN released at 100 ns, as VDD becomes valid (R11)
 
-Usage: python3 scripts/review_cases.py [-j N] [--add] [CASE ...]   (default: all, 2 at once)
-  --add  rerun the cases named and keep the other cases' rows of doc/review-cases.md, which
-         must come from the same tree (the header names it)
+Usage: python3 scripts/review_cases.py [-j N] [CASE ...]   (default: all, 2 at once; one
+ngspice a case)
 """
 import concurrent.futures
 import math
@@ -33,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import balun_meas as m  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from trim_widths import STEP_DB  # noqa: E402  the trim's step at tt, dB
+from trim_widths import STEP_DB, l_strip  # noqa: E402
 OUT = os.path.join(ROOT, "doc", "review-cases.md")
 
 
@@ -60,7 +59,7 @@ def edit(path, old, new):
 
 def sim(copy, bench):
     r = subprocess.run(["signoff", "sim", "signoff/balun.toml", bench, "--corner", "tt",
-                        "--samples", "0"], cwd=copy, capture_output=True, text=True)
+                        "--samples", "0", "-j", "1"], cwd=copy, capture_output=True, text=True)
     line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{bench} tt:")), None)
     if line is None:
         raise RuntimeError(f"{bench} in {copy} printed no figures:\n{r.stdout[-2000:]}")
@@ -85,11 +84,13 @@ def balance(copy):
 def load_resistor(copy, node, ohms):
     """A kit resistor from an output to its supply rail, in the copy's trim and cal benches."""
     rail = "0" if node == "OUTP" else "VDD"
-    # wide for the few-code loads, narrow above 3 kohm: a half-step load at w = 5 is 134 um of
-    # poly, whose own capacitance moved the balance by codes, and the fit ran away
+    # wide for the few-code loads, narrow above 3 kohm: at w = 5 a half-step load (134 um of
+    # poly) moved the balance by codes, not half a step, and the fit ran away
     width = 5.0 if ohms < 3000.0 else 0.35
-    # res_high_po: 325 ohm/sq body, head 345.8/(w+0.156) (scripts/trim_widths.py)
-    length = max((ohms - 345.8 / (width + 0.156)) * width / 325.0 - 0.247, 0.5)
+    try:
+        length = l_strip(ohms, width)
+    except ValueError:
+        length = 0.5
     line = (f"\n* review case: load on {node}\n"
             f"XRVW {node} {rail} 0 sky130_fd_pr__res_high_po w={width} l={length:.3f}\n")
     for f in ("benches/trim.sp", "benches/cal_fixture.spice"):
@@ -180,21 +181,9 @@ def main():
     jobs = 2
     if args[:1] == ["-j"]:
         jobs, args = int(args[1]), args[2:]
-    add = args[:1] == ["--add"]
-    if add:
-        args = args[1:]
     names = args or list(CASES)
     tree = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
                           capture_output=True, text=True).stdout.strip()
-    kept = {}
-    if add:
-        old = open(OUT).read()
-        if f"on the tree at {tree}" not in old or "-dirty" in tree:
-            sys.exit(f"review_cases --add: {OUT} does not come from the clean tree {tree}")
-        for ln in old.splitlines():
-            name = ln[2:].split(":", 1)[0] if ln.startswith("| ") else ""
-            if name in CASES and name not in names:
-                kept[name] = ln
     for n in names:
         if n not in CASES:
             sys.exit(f"review_cases: no case {n}")
@@ -209,7 +198,6 @@ def main():
                 results.append(f.result())
             except Exception as ex:  # noqa: BLE001 - recorded as a failed case
                 failed.append((futs[f], str(ex).splitlines()[0]))
-    results.sort(key=lambda r: names.index(r["name"]))
     lines = ["# Review cases of the calibration (generated)", "",
              f"Written by `scripts/review_cases.py` (`make review-cases`) on the tree at {tree}; do not edit. Each case ran",
              "in a test copy of the project under build/review/, with its stimulus planted in the",
@@ -220,7 +208,7 @@ def main():
              "| case | planted | balance x (trim) | searches A, B: planned | measured | final code | "
              "imbalance planned (dB) | measured (dB) |",
              "|---|---|---|---|---|---|---|---|"]
-    rows = dict(kept)
+    rows = {}
     for r in results:
         c = r["cal"]
         rows[r["name"]] = (

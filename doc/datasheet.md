@@ -41,9 +41,10 @@ miss stand in `signoff/pending` with their figures.
 
 ## Blocks and their figures
 
-Figures from `signoff sim signoff/balun.toml BENCH` runs of the cells as committed (trim, core
-extracted) or of the detector as committed (det, swap_ac, detcmp; schematic), at the corners of
-`signoff/balun.limits.toml`, unless a row says otherwise.
+Figures from the benches' logs of the sign-off run named in the README (`.ci/run` on a clean
+clone of e523193): `trim` with the core extracted and its off-branch figure on a schematic array;
+`det`, `swap_ac` and `detcmp` on the schematic detector and comparator; at the corners of
+`signoff/balun.limits.toml`.
 
 | block | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|

@@ -112,8 +112,8 @@ to 10 with the crossbar, the replica's nfet stayed at eight times 16 µm, and wi
 NMOS followers' sources sat 30 mV below the PMOS followers' at tt (an `.op` of `balun_bias` and
 `balun_det`, scratch deck). Fix: the replica's nfet at eight times 10 µm; 16 mV at tt, 7.5 mV of
 it the followers' larger V_DS (the same `.op` on one nfet at both V_DS). On the extracted core
-`trim` at ss_hot then read span 3.0042 dB (3.0050 before; VDB 20 mV higher moves the followers'
-gate capacitance) and `swap_ac` at tt a load of 68.5 fF.
+`trim` at ss_hot then read span 3.0042 dB (3.0050 before, with VDB 20 mV lower) and `swap_ac` at
+tt a load of 68.5 fF (68.2 before).
 
 **Detector and comparator offsets four to nine times their budgets.** The mismatch run
 of `detcmp` (30 fixed seeds, tt, first cut) gave σ 6.1 mV for the detector pair at 88 mV (budget
@@ -235,12 +235,14 @@ nodes and refuses it, which is now the fault's check (before the drawn core it f
 `trim_step`, 0.173 dB at tt).
 
 **Review cases that planted the wrong thing.** The half-step cases of `scripts/review_cases.py`
-put a kit resistor of w = 5 µm on an output: ~9 kΩ is 134 µm of poly, whose own capacitance moved
-the balance by codes (15.42 to 25.01, not 15.92), and the fit ran away. Fix: w = 0.35 µm above
-3 kΩ; the balance then landed within 0.01 code. `rstn_at_vdd` failed in `cal_post`, whose window
-before reset stayed at 470 ns while RSTN rose at 100 ns; the copy now moves that window too. With
-four cases at once the kernel killed two runs for memory (the ngspice it killed held 2 GB); the
-record runs two at a time.
+put a kit resistor of w = 5 µm on an output: ~9 kΩ is 134 µm of poly, and the balance moved by
+codes (15.42 to 25.01, not 15.92), so the fit ran away; the poly's own capacitance is the likely
+cause, not checked on its own. Fix: w = 0.35 µm above 3 kΩ, its length from
+`scripts/trim_widths.py`; the balance then landed within 0.01 code. `rstn_at_vdd` failed in
+`cal_post`, whose window before reset stayed at 470 ns while RSTN rose at 100 ns; the copy now
+moves that window too. With four cases at once, each `signoff sim` also running its own jobs in
+parallel, the kernel killed five ngspice runs of about 2 GB for memory and two cases failed. The
+record now runs two cases at a time, one ngspice a case.
 
 ## ngspice practice in the benches
 
