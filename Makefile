@@ -2,6 +2,7 @@
 # make setup     Python packages the project imports (gdstk, matplotlib, pytest)
 # make cal       the main job: build, then the calibrated balun at the typical corner
 # make test      the measurement tests
+# make logic     the logic's self-checking bench and reset test (Icarus)
 # make tables    gm/ID and delay tables (build/tables) and doc/gmid.png
 # make signoff   the whole sign-off, every configuration in signoff/
 # make plots     the datasheet curves (doc/trim.png, doc/cal.png) from the last sign-off run
@@ -16,7 +17,7 @@ space := $(empty) $(empty)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build tables test cal signoff plots clean crossings trim-mismatch trim-drift review-cases
+.PHONY: setup build tables test cal logic signoff plots clean crossings trim-mismatch trim-drift review-cases
 all: build
 
 include rtl/rtl.mk
@@ -33,6 +34,9 @@ tables: setup
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash rtl/logic.sh
 
 cal: build
 	signoff sim signoff/balun.toml cal --corner tt --samples 0
