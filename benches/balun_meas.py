@@ -1,17 +1,8 @@
-"""Measurements of the balun benches: product code, tested in tests/test_meas.py.
+"""Measurements of the balun benches (tests/test_meas.py).
 
 Every function raises MeasureError on input it cannot measure (a missing or garbled file, a
-window the data does not cover, a crossing that never happens), so that a bench that cannot
-be measured prints no figure and fails, never a zero.
-
-  fundamental()   complex amplitude of the f0 component over whole cycles
-  imbalance_db()  20*log10(|V(OUTN)| / |V(OUTP)|), signed
-  phase_deg()     phase of OUTN relative to OUTP, in [0, 360)
-  crossing()      time a waveform first crosses a level in one direction
-  mean_current()  mean current between two times, from the cumulative supply charge
-  thermometer_code()  number of trim lines high, with a check that they form a thermometer
-  search_end()    code a search ends on, from its last trial code and the comparator's Q
-  trim_figures()  span and largest |step| of imbalance over the codes 0..31
+window the data does not cover, a crossing that never happens): a bench that cannot be
+measured prints no figure and fails, never a zero.
 """
 import math
 
@@ -72,12 +63,14 @@ def fundamental(t, v, f0, t0, ncycles, per_cycle=128):
 
 
 def imbalance_db(vn, vp):
+    """20*log10(|V(OUTN)| / |V(OUTP)|), signed."""
     if abs(vp) == 0 or abs(vn) == 0:
         raise MeasureError("zero amplitude")
     return 20 * math.log10(abs(vn) / abs(vp))
 
 
 def phase_deg(vn, vp):
+    """Phase of OUTN relative to OUTP, in [0, 360)."""
     if abs(vp) == 0 or abs(vn) == 0:
         raise MeasureError("zero amplitude")
     return math.degrees(np.angle(vn / vp)) % 360.0

@@ -1,26 +1,22 @@
 cmp: comparator sign, decision time and static current, driven by the detector pair (R7)
-* The fixture of benches/det.sp: balun_bias supplies NB and VDB, balun_det sees the core's
-* outputs as sources of its output resistance (OUTP ~17 ohm at 0.29 V, OUTN 50 ohm at
-* 1.56 V, antiphase 2.4 GHz), and balun_cmp takes DN on INP and DP on INN as in balun_top, so
-* Q = 1 means OUTN is the larger output. One output is 88 mV peak, the other 0.5 dB larger
-* (93.2 mV). CMP_CLK as the logic makes it: a kit buf_4 with 10 fF of wire, high for 50 ns
-* every 300 ns (one 20 MHz cycle in six); Q drives a kit buf_1, the logic's input.
-*   0.1 us    VDD valid (ramp from 0 in 100 ns)
-*   0.2 us    DET_EN rises
-*   case B    OUTP 0.5 dB larger: clocks at 0.4 and 0.7 us set Q = 0
-*   0.8 us    case A: OUTN 0.5 dB larger (1 ns edges); clocks at 1.0, 1.3, 1.6 us
+* FIXTURE
+* that of det.sp; balun_cmp on DN (INP) and DP (INN) as in balun_top: Q = 1 when OUTN is larger
+* one output 88 mV peak, the other 0.5 dB larger (93.2 mV)
+* CMP_CLK from a kit buf_4 with 10 fF of wire, 50 ns high every 300 ns; Q into a kit buf_1
+* TIMELINE
+*   0.1 us    VDD valid (100 ns ramp)
+*   0.2 us    DET_EN rises; case B, OUTP larger: clocks at 0.4, 0.7 us
+*   0.8 us    case A, OUTN larger (1 ns edges); clocks at 1.0, 1.3, 1.6 us
 *   1.7 us    case B again; clocks at 1.9, 2.2, 2.5 us
-*   2.85-2.95 comparator supply current, CMP_CLK low since 2.55 us   -> cmp_static_ua
-* (after CMP_CLK falls, ~22 fC flow back into VDD over ~100 ns, tau ~20 ns, as DN and DP
-* recover from the kickback and the tail node drifts up 16 mV; a window 50-250 ns after the
-* fall read -12 nA at tt; this one starts 300 ns after it)
-* Kickback at tt: DN and DP rise ~0.3 V as the tail switches on and dip to -31 mV at reset;
-* DN - DP is back within ~1 uV of its value 150 ns after CMP_CLK falls.
-* Q is read 100 ns after each clock rises (CMP_CLK low, Q held by the set/reset latch).
-* cmp_sign = 1 only if every read is right (Q = 0 in case B, Q = 1 in case A).
-* cmp_decision_ns: CMP_CLK at the comparator rising through vdd/2 to Q crossing vdd/2, at the
-* first clock of case A (Q rises) and of case B (Q falls), the worse of the two; the input is
-* then the detectors' response to 0.5 dB, ~2 mV.
+*   2.85 us   supply current to 2.95 us, CMP_CLK low since 2.55 us   -> cmp_static_ua
+* PRINTED
+*   cmp_sign         1 if Q is right 100 ns after every clock (0 in case B, 1 in case A)
+*   cmp_decision_ns  CMP_CLK through vdd/2 to Q through vdd/2, first clock of A (Q rises) and
+*                    of B (Q falls), the worse; ~2 mV in, the detectors' response to 0.5 dB
+* static window from 300 ns after CMP_CLK falls: the kickback's ~22 fC flow back into VDD
+* over ~100 ns (tau ~20 ns, tail node up 16 mV); 50-250 ns after the fall read -12 nA at tt
+* kickback at tt: DN, DP up ~0.3 V as the tail turns on, down to -31 mV at reset; DN - DP back
+* within ~1 uV 150 ns after CMP_CLK falls
 .include cells/balun_bias.spice
 .include cells/balun_det.spice
 .include cells/balun_cmp.spice
@@ -28,6 +24,7 @@ cmp: comparator sign, decision time and static current, driven by the detector p
 * a0: the smaller amplitude; r = 10^(0.5/20), 0.5 dB
 .param fr=2.4e9 a0=0.088 r=1.059254
 
+* SUPPLY AND BIAS
 VSUP VDD 0 PWL(0 0 100n {vdd})
 * 0 V ammeter in the comparator's supply
 VIC VDD VDDC 0
@@ -36,7 +33,8 @@ RSRC RFIN 0 50
 XBIAS VDD 0 RFIN G NB VDB balun_bias
 RG G 0 1G
 
-* amplitudes of OUTP and OUTN (V): case B, A from 0.8 us, B from 1.7 us; 1 ns edges
+* STIMULUS
+* amplitudes of OUTP and OUTN: case B, A from 0.8 us, B from 1.7 us
 VAP AP 0 PWL(0 {a0*r} 0.8u {a0*r} 0.801u {a0} 1.7u {a0} 1.701u {a0*r})
 VAN AN 0 PWL(0 {a0} 0.8u {a0} 0.801u {a0*r} 1.7u {a0*r} 1.701u {a0})
 BSP SP 0 V = 0.29 + v(ap)*sin(2*pi*{fr}*time)
@@ -44,10 +42,10 @@ BSN SN 0 V = 1.56 - v(an)*sin(2*pi*{fr}*time)
 RSP SP OUTP 17
 RSN SN OUTN 50
 
-* DET_EN and CMP_CLK through kit buffers from bench drivers on VDD
+* DRIVERS
 VENS ENS 0 PWL(0 0 0.2u 0 0.201u {vdd})
 XBEN ENS 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
-* eight clocks, 0.4 to 2.5 us, then CMP_CLK stays low
+* eight clocks, 0.4 to 2.5 us, then low
 VCKS CKS 0 PWL(0 0 0.400u 0 0.401u {vdd} 0.450u {vdd} 0.451u 0
 + 0.700u 0 0.701u {vdd} 0.750u {vdd} 0.751u 0
 + 1.000u 0 1.001u {vdd} 1.050u {vdd} 1.051u 0
@@ -61,6 +59,7 @@ CWCK CK 0 10f
 * the logic's input buffer on Q
 XBQ Q 0 0 VDD VDD QB sky130_fd_sc_hd__buf_1
 
+* DETECTORS AND COMPARATOR
 XDET VDD 0 OUTP OUTN NB VDB EN 0 DP DN balun_det
 XCMP VDDC 0 DN DP CK Q balun_cmp
 
@@ -69,7 +68,8 @@ set num_threads=1
 save v(dp) v(dn) v(ck) v(q) i(vic)
 tran 10p 2.95u 0 10p
 linearize
-* grid of 10 ps: index k is t = k * 10 ps
+* MEASURES
+* 10 ps grid: index k is t = k * 10 ps
 let vh = vecmax(v(ck)) / 2
 let q = v(q)
 let ck = v(ck)
@@ -78,8 +78,7 @@ let k = vector(length(time))
 let qb = (q[50000] lt vh) * (q[80000] lt vh) * (q[200000] lt vh) * (q[230000] lt vh) * (q[260000] lt vh)
 let qa = (q[110000] gt vh) * (q[140000] gt vh) * (q[170000] gt vh)
 let cmp_sign = qb * qa
-* crossings: the first sample at or past vh (10 ps grid); a crossing that never comes reads
-* as the end of the run
+* crossing: first sample at or past vh; one that never comes reads as the end of the run
 let last = length(time) - 1
 * decision, case A: CMP_CLK and then Q rising through vh after 0.99 us
 let m = (ck ge vh) * (time gt 0.99e-6)

@@ -1,6 +1,10 @@
 lin: the RF path at 150 mV and at 15 mV peak, 2.4 GHz
-* Holds balun_core (with balun_trim) at the reset code (16, HALF off), balun_bias, the
-* detector pair powered down and the mixer loads. RFIN from a 50 ohm source.
+* FIXTURE
+* balun_core with balun_trim at the reset code (16, HALF off), balun_bias, the detector pair
+* powered down, mixer loads; RFIN from a 50 ohm source
+* WRITTEN, for benches/lin_post.py
+*   lin_150.txt, lin_15.txt   time, OUTP, OUTN, RFIN; 12.5 ns from the operating point, the
+*                             last 24 cycles (10 ns) measured
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -8,6 +12,7 @@ lin: the RF path at 150 mV and at 15 mV peak, 2.4 GHz
 .include benches/loads.spice
 .param vdd=1.8
 
+* SUPPLY AND CORE
 VDD VDD 0 {vdd}
 RS RFS RFIN 50
 XBIAS VDD 0 RFIN G NB VDB balun_bias
@@ -21,6 +26,7 @@ CwP OUTP 0 15f
 CwG G 0 4f
 XLP OUTP VDD 0 mixer_load
 XLN OUTN VDD 0 mixer_load
+* CODES
 * reset code: T0..T15 on
 VT0 T0 0 {vdd}
 VT1 T1 0 {vdd}
@@ -53,11 +59,11 @@ VT27 T27 0 0
 VT28 T28 0 0
 VT29 T29 0 0
 VT30 T30 0 0
+* RF SOURCE
 VRF RFS 0 DC 0 SIN(0 {amp} 2.4e9)
 .param amp=0.15
 
-* two transients from the operating point: 12.5 ns, the last 24 cycles (10 ns) measured by
-* benches/lin_post.py from lin_150.txt and lin_15.txt (time, OUTP, OUTN, RFIN)
+* ANALYSIS
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Figures of the lin bench from lin_150.txt and lin_15.txt in $SIGNOFF_DIR.
+"""Figures of the lin bench from lin_150.txt and lin_15.txt in $SIGNOFF_DIR, last 24 cycles.
 
-compression_db: gain at 15 mV minus gain at 150 mV peak (against the RFIN pin), at the output
-that compresses more (the larger magnitude, sign kept), in dB. h2_pct: second harmonic over
-fundamental at 150 mV, the larger of the two outputs, in per cent. Last 24 cycles of 12.5 ns.
+  compression_db      gain at 15 mV minus gain at 150 mV peak (against the RFIN pin), at the
+                      output that compresses more (larger magnitude, sign kept)
+  compression_p_db, compression_n_db   the same at each output
+  h2_pct              second harmonic over fundamental at 150 mV, the larger output, per cent
 """
 import math
 import os

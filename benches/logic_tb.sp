@@ -1,36 +1,40 @@
 balun_logic bench: calibration logic co-simulated, behavioural comparator stand-in
-* Runs balun_logic (kit cells as transistors, rtl/balun_cal.sv through d_cosim)
-* against a stand-in comparator that sees a balance point between two codes:
-* Q = 1 (OUTN larger) when the code on T[30:0] exceeds TGT. RSTN rises at
-* 0.5 us (TGT 21.3, expected code 21); after DONE, a one-clock RSTN pulse at
-* 2.50-2.55 us starts a second wake with TGT 9.6 (expected code 9).
-* Prints: done_us (RSTN rise to DONE rise, us), code, code2 (codes counted
-* from the T lines before and after the second wake), idd_ua (mean current of
-* the IP's kit cells from RSTN rise to DONE rise).
-* Run from the project root after `make rtl`; $ROOT is the project root
-* (substituted in the deck text before ngspice reads it).
+* FIXTURE
+* balun_logic (kit cells as transistors, rtl/balun_cal.sv through d_cosim) against a stand-in
+* comparator: Q = 1 (OUTN larger) when the code on T[30:0] exceeds TGT
+* TIMELINE
+*   0.5 us         RSTN rises; TGT 21.3, code 21 expected
+*   2.50-2.55 us   one-clock RSTN pulse after DONE: second wake, TGT 9.6, code 9 expected
+* PRINTED
+*   done_us        RSTN rise to DONE rise
+*   code, code2    counted from the T lines before and after the second wake
+*   idd_ua         mean current of the IP's kit cells from RSTN rise to DONE rise
+* run from the project root after `make rtl`; $ROOT is the project root, substituted in the
+* deck's text before ngspice reads it
 
 .include cells/balun_logic.spice
 .option scale=1e-6
 .param vdd=1.8
 .model balun_cal_vl d_cosim simulation="$ROOT/build/rtl/balun_cal.so" delay=300p
 
-* supplies: the IP's kit cells alone on vdd (idd_ua), bench drivers on vdrv
+* SUPPLIES
+* the IP's kit cells alone on vdd (idd_ua), bench drivers on vdrv
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* CLK 20 MHz, 1 ns edges, rising at 25 ns + k*50 ns (RSTN's edges fall
-* mid-cycle), through a kit buffer as from a clock driver
+* DRIVERS
+* CLK 20 MHz, 1 ns edges, rising at 25 ns + k*50 ns (RSTN's edges fall mid-cycle), through a
+* kit buffer as from a clock driver
 vclk clk_s 0 PULSE(0 {vdd} 24.5n 1n 1n 24n 50n)
 xdclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
 
-* RSTN: rises at 0.5 us; low for one clock at 2.50-2.55 us (second wake)
+* RSTN through a kit buffer
 vrst rst_s 0 PWL(0 0 0.4995u 0 0.5005u {vdd} 2.4995u {vdd} 2.5005u 0
 + 2.5495u 0 2.5505u {vdd})
 xdrst rst_s 0 0 vdrv vdrv rstn sky130_fd_sc_hd__buf_1
 
-* comparator stand-in (bench only): code counted from the T lines, compared
-* with the balance point TGT; its output through a kit buffer as Q
+* COMPARATOR STAND-IN
+* code counted from the T lines against the balance point TGT; out through a kit buffer as Q
 vtgt tgt 0 PWL(0 21.3 2.5u 21.3 2.501u 9.6)
 bcnt cnt 0 V = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7)
 +   + v(t8) + v(t9) + v(t10) + v(t11) + v(t12) + v(t13) + v(t14) + v(t15)
@@ -39,13 +43,14 @@ bcnt cnt 0 V = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7)
 bq   q_s 0 V = {vdd} * 0.5 * (1 + tanh(20 * (v(cnt) - v(tgt))))
 xdq  q_s 0 0 vdrv vdrv q sky130_fd_sc_hd__buf_1
 
+* LOGIC
 xlogic vdd 0 clk rstn q
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + half cmp_clk det_en done balun_logic
 
-* loads standing in for the next stages: trim switch gates, StrongARM clock,
-* detector enables, the DONE pin
+* LOADS
+* trim switch gates, StrongARM clock, detector enables, the DONE pin
 cl_t0 t0 0 10f
 cl_t1 t1 0 10f
 cl_t2 t2 0 10f
@@ -87,18 +92,19 @@ set num_threads=1
 save vdd rstn done cnt vdd#branch
 tran 1n 4.6u
 let vh = v(vdd)[0] / 2
-* first crossings (a missing edge leaves the time at 1 s, a failing figure)
+* MEASURES
+* first crossings; a missing edge leaves the time at 1 s, a failing figure
 let up_r  = (v(rstn) gt vh) * (time lt 1e-6)
 let t_r   = vecmin(time + (1 - up_r))
 let up_d  = (v(done) gt vh) * (time lt 2.45e-6)
 let t_d   = vecmin(time + (1 - up_d))
 let done_us = (t_d - t_r) * 1e6
-* codes: the count held on the T lines before the second wake, and at the end
+* codes held on the T lines before the second wake, and at the end
 let w1 = (time gt 2.40e-6) * (time lt 2.45e-6)
 let code = floor(vecmax(v(cnt) * w1) + 0.5)
 let w2 = (time gt 4.50e-6)
 let code2 = floor(vecmax(v(cnt) * w2) + 0.5)
-* mean supply current of the IP's kit cells over the search (RSTN up to DONE up)
+* supply current of the IP's kit cells, RSTN up to DONE up
 let win = (time gt t_r) * (time lt t_d)
 let q_c = integ(-i(vdd) * win)
 let idd_ua = q_c[length(q_c) - 1] / (t_d - t_r) * 1e6

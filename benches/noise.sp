@@ -1,6 +1,11 @@
 noise: .noise of the RF path from the 50 ohm source at 2.4 GHz, output V(OUTN, OUTP)
-* Holds balun_core (with balun_trim) at the reset code (16, HALF off), balun_bias, the
-* detector pair powered down and the mixer loads. RFIN from a 50 ohm source.
+* FIXTURE
+* balun_core with balun_trim at the reset code (16, HALF off), balun_bias, the detector pair
+* powered down, mixer loads; RFIN from a 50 ohm source
+* WRITTEN, for benches/noise_post.py
+*   noise_in.txt   input-referred and output noise density at 2.4 GHz
+* an estimate: .noise is small-signal, detectors and comparator idle; ngspice has no
+* periodic noise analysis
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -8,6 +13,7 @@ noise: .noise of the RF path from the 50 ohm source at 2.4 GHz, output V(OUTN, O
 .include benches/loads.spice
 .param vdd=1.8
 
+* SUPPLY AND CORE
 VDD VDD 0 {vdd}
 RS RFS RFIN 50
 XBIAS VDD 0 RFIN G NB VDB balun_bias
@@ -21,6 +27,7 @@ CwP OUTP 0 15f
 CwG G 0 4f
 XLP OUTP VDD 0 mixer_load
 XLN OUTN VDD 0 mixer_load
+* CODES
 * reset code: T0..T15 on
 VT0 T0 0 {vdd}
 VT1 T1 0 {vdd}
@@ -53,12 +60,11 @@ VT27 T27 0 0
 VT28 T28 0 0
 VT29 T29 0 0
 VT30 T30 0 0
+* RF SOURCE
 VRF RFS 0 DC 0 AC 1
 
-* input-referred noise density at 2.4 GHz into noise_in.txt; benches/noise_post.py turns it
-* into the noise figure against the 50 ohm source's own noise at the simulation temperature.
-* An estimate from .noise (small-signal, the detectors and comparator idle), as ngspice has no
-* periodic noise analysis. Default sparse solver (KLU breaks .noise).
+* ANALYSIS
+* default sparse solver: KLU breaks .noise
 .control
 set num_threads=1
 set wr_singlescale

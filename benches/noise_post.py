@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Noise figure of the RF path (output V(OUTN, OUTP)) from noise_in.txt in $SIGNOFF_DIR:
-NF = 10*log10(S_in / (4*k*T*R_S)), S_in the input-referred density (which includes the 50 ohm
-source's own noise), T the simulation temperature (SIGNOFF_TEMP, deg C), R_S = 50 ohm. An
-estimate from .noise."""
+"""Noise figure of the RF path (output V(OUTN, OUTP)) from noise_in.txt in $SIGNOFF_DIR.
+
+  NF = 10*log10(S_in / (4*k*T*R_S))
+
+S_in the input-referred density, the 50 ohm source's own noise included; T the simulation
+temperature (SIGNOFF_TEMP, deg C); R_S = 50 ohm. An estimate from .noise.
+"""
 import math
 import os
 import sys

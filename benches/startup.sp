@@ -6,20 +6,23 @@
 .param vdd=1.8
 .param tramp=1e-6
 
-* supply: a ramp from 0 to {vdd} of length {tramp}; no .ic and no nodeset anywhere
+* SUPPLY
+* 0 to vdd over tramp; no .ic and no nodeset anywhere
 VSUP VDD 0 PWL(0 0 {tramp} {vdd})
 VSS VSS 0 0
-* 0 V source in the core's supply leg: the core current
+* 0 V ammeter in the core's supply
 VIC VDD VDDC 0
-* idle RF input: RFIN through the 50 ohm source to ground
+* RF input idle behind the 50 ohm source
 RSRC RFIN VSS 50
 
+* BIAS AND CORE
 xbias VDD VSS RFIN G NB VDB balun_bias
-* core at the reset code 16: T0..T15 and HALF on, T16..T30 off
+* reset code 16: T0..T15 and HALF on, T16..T30 off
 xcore VDDC VSS G OUTP OUTN  VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD balun_core
 
-* the circuit moves only as fast as the ramp and its own ~0.1 us start-up: a maximum step of
-* tramp/200 (at most 0.5 us) keeps the 100 us ramp to a few thousand points
+* ANALYSIS
+* maximum step tramp/200, at most 0.5 us: the circuit moves only as fast as the ramp and its
+* own ~0.1 us start-up, and the 100 us ramp stays at a few thousand points
 .tran {tramp/1000} {2*tramp + 5e-6} 0 {min(tramp/200, 0.5e-6)}
 
 .control

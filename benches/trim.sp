@@ -1,11 +1,13 @@
 trim: the RF path at 2.4 GHz at each of the 32 trim codes
-* Holds balun_core (with balun_trim), balun_bias, the detector pair powered down and the
-* mixer loads; static code levels on T0..T30 (HALF off: the array as the search walks it).
-* Writes trim_codes.txt (code, OUTP, OUTN, RFIN phasors at 2.4 GHz and at 10 MHz) and
-* trim_array.txt (admittance of the trim array alone, all branches off and all on);
-* benches/trim_post.py turns them into span_db, step_max_db, core_ma and the gains and phase
-* at the code nearest balance; trim_onoff.txt (OUTP, OUTN at code 16, detectors off, then on);
-* trim_half.txt (code 16 with HALF on, detectors off).
+* FIXTURE
+* balun_core with balun_trim, balun_bias, the detector pair powered down, mixer loads
+* static levels on T0..T30, HALF off: the array as the search walks it
+* WRITTEN, for benches/trim_post.py
+*   trim_op.txt         core current, VG
+*   trim_codes.txt      code; OUTP, OUTN, RFIN phasors at 2.4 GHz (trim_codes_10m.txt: 10 MHz)
+*   trim_onoff.txt      OUTP, OUTN at code 16, detectors off, then on
+*   trim_half.txt       OUTP, OUTN at code 16 with HALF on, detectors off
+*   trim_array.txt      admittance of the trim array alone, all branches off, then all on
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -13,6 +15,7 @@ trim: the RF path at 2.4 GHz at each of the 32 trim codes
 .include benches/loads.spice
 .param vdd=1.8
 
+* SUPPLY, RF, CORE
 VDD VDD 0 {vdd}
 * core supply through a 0 V ammeter
 VIC VDD VDDC 0
@@ -29,6 +32,7 @@ CwP OUTP 0 15f
 CwG G 0 4f
 XLP OUTP VDD 0 mixer_load
 XLN OUTN VDD 0 mixer_load
+* CODES
 VT0 T0 0 0
 VT1 T1 0 0
 VT2 T2 0 0
@@ -61,8 +65,8 @@ VT28 T28 0 0
 VT29 T29 0 0
 VT30 T30 0 0
 
-* the trim array alone: admittance into S at OUTP's DC level, to show that off branches
-* pass little (real part) and add little capacitance
+* TRIM ARRAY ALONE
+* admittance into S at OUTP's DC level: what the off branches pass (real part) and add (C)
 VSA SA 0 DC 0.25 AC 1
 XTA SA 0 TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15 TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 HA balun_trim
 VHA HA 0 0
@@ -102,12 +106,14 @@ VA30 TA30 0 0
 set num_threads=1
 set wr_singlescale
 set appendwrite
+* OPERATING POINT
 op
 let core_a = i(vic)
 let vg = v(g)
 wrdata trim_op.txt core_a vg
 let vddv = v(vdd)
 set vddval = "$&vddv"
+* CODE SWEEP
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
     if $j < $c
@@ -135,8 +141,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let ri = imag(v(rfin))
   wrdata trim_codes_10m.txt code pr pi nr ni rr ri
 end
-* the detectors' load, off and on, at the reset code 16 (small signal about each one's
-* operating point): the change of imbalance when they power down after a search
+* CODE 16: DETECTORS OFF, HALF ON, DETECTORS ON
+* small signal about each state's operating point: the change of imbalance when the
+* detectors power down after a search
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   if $j < 16
     alter vt$j dc = $vddval
@@ -165,6 +172,7 @@ let pi = imag(v(outp))
 let nr = real(v(outn))
 let ni = imag(v(outn))
 wrdata trim_onoff.txt pr pi nr ni
+* ARRAY ALONE: ALL OFF, ALL ON
 ac lin 1 2.4e9 2.4e9
 let yr = real(-i(vsa))
 let yi = imag(-i(vsa))

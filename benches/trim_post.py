@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Figures of the trim bench from the files benches/trim.sp writes in $SIGNOFF_DIR.
 
-Prints span_db, step_max_db (largest |step| between adjacent codes, 2.4 GHz), core_ma, the
-code nearest balance and, at that code, gain_p_db, gain_n_db (against the RFIN pin) and
-phase_deg; span_10m_db (the same array at 10 MHz), array_off_re_pct (real admittance of the
-trim array with every branch off, in per cent of its conductance with every branch on) and
-array_off_c_ff (its capacitance, all off); det_onoff_db, the imbalance at code 16 with the
-detectors on minus off (small signal); half_step_db, the imbalance at code 16 with HALF on
-minus off, and half_ratio, that over the step from code 16 to 17. No span or step is printed
-when the core current is under 1 mA (a core that did not bias is not a trim).
+  core_ma                   core current; under 1 mA nothing else (a core that did not bias
+                            is not a trim)
+  span_db, step_max_db      imbalance at code 31 minus code 0, largest |step| between
+                            adjacent codes, 2.4 GHz
+  balance_code              code nearest balance; there gain_p_db, gain_n_db (against the
+                            RFIN pin) and phase_deg
+  span_10m_db               the span at 10 MHz
+  det_onoff_db              imbalance at code 16, detectors on minus off (small signal)
+  half_step_db, half_ratio  imbalance at code 16, HALF on minus off; that over the step from
+                            code 16 to 17
+  array_off_re_pct          real admittance of the array all off, per cent of all on
+  array_off_c_ff            its capacitance, all off
 """
 import math
 import os

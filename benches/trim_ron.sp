@@ -1,8 +1,11 @@
 trim_ron: on-resistance of the trim's switches and of R1's pfet, for scripts/trim_widths.py
-* nfet_01v8_lvt L = 0.15, two fingers of wf on a shared drain, gate at vdd, source at VSS,
-* drain at 31 mV (the switches' V_DS at OUTP's 0.25 V and a 12 % share); pfet_01v8 L = 0.15,
-* 5 um fingers, gate at VSS, 30 mV across. Prints R_on*w in ohm*um (small signal at 2.4 GHz).
+* PRINTED
+*   ron_w_*, ronp_w_5   R_on*w in ohm*um, small signal at 2.4 GHz
 .param vdd=1.8
+
+* SWITCHES
+* nfet_01v8_lvt, two fingers of wf on a shared drain, gate at vdd; drain at 31 mV, the
+* switches' V_DS at OUTP's 0.25 V and a 12 % share
 VG G 0 {vdd}
 VD45 D45 0 DC 0.031 AC 1
 X45 D45 G 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
@@ -18,9 +21,13 @@ VD95 D95 0 DC 0.031 AC 1
 X95 D95 G 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 nf=2 ad=0.2755 as=0.551 pd=2.48 ps=4.96
 VD99 D99 0 DC 0.031 AC 1
 X99 D99 G 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.998 l=0.15 nf=2 ad=0.290 as=0.579 pd=2.578 ps=5.156
+
+* R1'S PFET
+* pfet_01v8, 5 um fingers, gate at VSS, 30 mV across
 VDDP VDD 0 {vdd}
 VDP DP 0 DC {vdd - 0.03} AC 1
 XP DP 0 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
 .control
 set num_threads=1
 ac lin 1 2.4e9 2.4e9

@@ -55,12 +55,11 @@ XCIN3 G RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMPNB NB PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=3.63 as=3.63 pd=26.16 ps=26.16
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VDB
-* replica of the detectors' two followers, so that their peak levels meet
-* 20 uA into an nfet diode stacked on a pfet_01v8_lvt diode (bulk at its source), each eight
-* times its detector follower (nfet w=10, pfet w=16, l=0.4) at eight times its 2.5 uA: one density,
-* so VDB = VGSn + VSGp and, with no tone, the NMOS follower's source (VDB - VGSn) sits near the
-* PMOS follower's (VSGp): 16 mV below it at tt, 7.5 mV of that the follower's larger VDS;
-* VDB ~0.98 V at tt, ~4 kohm source impedance.
+* replica of the detectors' two followers, so that their peak levels meet: 20 uA into an nfet
+* diode on a pfet_01v8_lvt diode (bulk at source), each eight times its follower (nfet w=10,
+* pfet w=16, l=0.4) at eight times its 2.5 uA; one density, so VDB = VGSn + VSGp
+* with no tone the NMOS follower's source (VDB - VGSn) sits 16 mV below the PMOS follower's
+* (VSGp) at tt, 7.5 mV of it the follower's larger VDS; VDB ~0.98 V, ~4 kohm at tt
 * 20 uA, not 5: at 5 uA into 0.8 pF VDB was still slewing 0.9 us after VDD at ss_cold
 XMPDB VDB PG VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.32 ps=52.32
 XMDN VDB VDB XDR VSS sky130_fd_pr__nfet_01v8 w=80 l=0.4 nf=8 ad=11.6 as=14.5 pd=84.64

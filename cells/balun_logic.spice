@@ -2,12 +2,12 @@
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + HALF SWAP CMP_CLK DET_EN DONE
-* Kit cells around the co-simulated rtl/balun_cal.sv (d_cosim, Verilator; `make rtl`).
-* The deck defines the model card balun_cal_vl at top level: its library path is absolute
-* ($ROOT, which signoff substitutes), and its delay=300p stands for the flip-flops'
-* clock-to-output. One instance per simulation: the shim keeps its outputs in a static table.
-* Bridge port order is the Verilated header's (grouped by width; rtl/rtl.mk checks it).
-* RSTN must see a rising CLK edge while low, or fall, for the reset to take at power-up.
+* kit cells around the co-simulated rtl/balun_cal.sv (d_cosim, Verilator; make rtl)
+* the deck defines the model balun_cal_vl at top level: its library path is absolute ($ROOT,
+* which signoff substitutes); delay=300p stands for the flip-flops' clock-to-output
+* one instance a simulation: the shim keeps its outputs in a static table
+* bridge port order is the Verilated header's, grouped by width (rtl/rtl.mk checks it)
+* RSTN must see a rising CLK edge while low, or fall, for the reset to take at power-up
 
 * INPUTS
 * kit buffer, then bridge at vdd/2

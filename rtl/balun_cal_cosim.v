@@ -1,23 +1,16 @@
-// balun_cal_cosim: the d_cosim face of balun_cal, for ngspice with Verilator
-// (built by `ngspice vlnggen`, see rtl/rtl.mk). Plain Verilog with a .v name:
-// vlnggen names its library and work folder after the first *.v argument.
-//
-// vlnggen lists the ports of the Verilated model in the order of the C++
-// header, which groups them by storage width (8-bit, then 32-bit, ...), not in
-// the order written here. So the wrapper has one input vector and as few output
-// vectors as work, each of a different width class:
+// The d_cosim face of balun_cal for ngspice, built by `ngspice vlnggen` (rtl/rtl.mk).
+
+// PORTS
 //   din  [2:0]  = {Q, RSTN, CLK}                       8-bit class
 //   dctl [4:0]  = {SWAP, DONE, DET_EN, HALF, CMP_CLK}  8-bit class, after din
 //   dtrm [30:0] = T[30:0]                              32-bit class, last
-// The trim lines cannot share one vector with the control lines: the shim
-// that ngspice compiles in builds its bit masks as (1 << i) on an int, so a port
-// wider than 32 bits returns wrong values from bit 31 up (a 36-bit vector was
-// tried and failed that way). rtl/rtl.mk checks the port order that vlnggen
-// writes, and the build fails if it differs.
-// The d_cosim instance lists each vector MSB first:
-//   inputs  Q RSTN CLK
-//   outputs SWAP DONE DET_EN HALF CMP_CLK T30 ... T0
-// CODE is not brought out: the analog side needs the thermometer only.
+// vlnggen lists the ports in the Verilated header's order, grouped by storage width, not as
+// written: one vector a width class, checked by rtl/rtl.mk. The trim lines have their own: the
+// ngspice shim builds its bit masks on an int, so bits from 31 up of a wider port come back
+// wrong (a 36-bit vector failed that way).
+// The d_cosim instance lists each vector MSB first: inputs Q RSTN CLK; outputs SWAP DONE
+// DET_EN HALF CMP_CLK T30 ... T0. CODE is not brought out: the analog side needs T only.
+// Plain Verilog with a .v name: vlnggen names its library and work folder after the first *.v.
 
 module balun_cal_cosim (
     input  wire [2:0]  din,

@@ -1,16 +1,8 @@
-# rtl.mk: the calibration logic built for ngspice's d_cosim.
-# Included by the top Makefile; make runs at the project root.
-#
-# `ngspice vlnggen` runs Verilator and links the Verilated model with the
-# ngspice shim into a shared library. It writes into its current directory
-# (<base>_obj_dir/ and <base>.so, where <base> is the name of the first *.v
-# argument: balun_cal_cosim), so it runs in a work folder under build/rtl/ and
-# only the library is copied out. No target-specific CPU flags are used.
-#
-# The port order of the library is the order of Verilator's C++ header, which
-# groups ports by width; the deck's d_cosim instance depends on it, so the
-# order that vlnggen wrote (inputs.h, outputs.h) is compared with the one that
-# cells/balun_logic.spice expects, and any difference fails the build.
+# The calibration logic as a library for ngspice's d_cosim; included by the top Makefile.
+# vlnggen writes into its current folder (<base>_obj_dir/, <base>.so, <base> the first *.v):
+# it runs in a work folder and only the library is copied out. The port order it writes
+# (inputs.h, outputs.h; grouped by width) is compared with the one cells/balun_logic.spice
+# expects, and a difference fails the build.
 
 RTL_SRC  := rtl/balun_cal.sv rtl/balun_cal_cosim.v
 RTL_WORK := build/rtl/balun_cal_work

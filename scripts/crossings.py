@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Each block's shortest bench once at every crossing, outside CI; writes doc/crossings.md.
 
-The crossings are those of the specification's ranges where the resistor and capacitor corner
-runs against the transistor corner and the supply against both: four corners of their own in
-crossings/balun.toml, three expressed with `at` on the locked corners. One `signoff sim` a
-crossing runs the benches; the document copies every figure line and every row line that it
-prints, misses and rows not measured included. A crossing whose run printed no figures for a
-bench is written down as not run, and the script then exits non-zero.
+Crossings of the specification's ranges: the resistor and capacitor corner against the
+transistor corner, the supply against both; four corners of their own in crossings/balun.toml,
+three with `at` on the locked corners. One `signoff sim` a crossing; every figure and row line
+it prints is copied, misses and rows not measured included. A bench without figures at a
+crossing is written down as not run, and the script exits non-zero.
 
 Usage: python3 scripts/crossings.py [-j CORES]   (from the project's root; make crossings)
 """
