@@ -3,6 +3,7 @@
 # make cal       the main job: build, then the calibrated balun at the typical corner
 # make test      the measurement tests
 # make logic     the logic's self-checking bench and reset test (Icarus)
+# make flow      the logic through the kit's OpenROAD flow, timed slow and fast (build/flow/run)
 # make tables    gm/ID and delay tables (build/tables) and doc/gmid.png
 # make signoff   the whole sign-off, every configuration in signoff/
 # make plots     the datasheet curves (doc/trim.png, doc/cal.png) from the last sign-off run
@@ -17,7 +18,7 @@ space := $(empty) $(empty)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build tables test cal logic signoff plots clean crossings trim-mismatch trim-drift review-cases
+.PHONY: setup build tables test cal logic flow flow-png signoff plots clean crossings trim-mismatch trim-drift review-cases
 all: build
 
 include rtl/rtl.mk
@@ -37,6 +38,13 @@ test: setup
 
 logic:
 	bash rtl/logic.sh
+
+flow:
+	bash flow/run.sh build/flow/run
+
+# doc/flow.png from the last make flow
+flow-png:
+	$(PYTHON) flow/plot.py build/flow/run doc/flow.png
 
 cal: build
 	signoff sim signoff/balun.toml cal --corner tt --samples 0
