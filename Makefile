@@ -12,13 +12,15 @@
 # make trim-mismatch  trim over 100 fixed mismatch seeds at tt (doc/trim_mismatch.md)
 # make trim-drift      the trim's span taken apart into its drift terms, schematic (doc/trim_drift.md)
 # make review-cases   the calibration on test copies: offsets, overrun, balance moved (doc/review-cases.md)
+# make model-records  the model's calibrated imbalance over 10000 mismatch draws (doc/model.md), from
+#                     the last sign-off run and the last make trim-mismatch
 PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build tables test cal logic flow flow-png signoff plots clean crossings trim-mismatch trim-drift review-cases
+.PHONY: setup build tables test cal logic flow flow-png signoff plots clean crossings trim-mismatch trim-drift review-cases model-records
 all: build
 
 include rtl/rtl.mk
@@ -78,6 +80,9 @@ trim-drift: build
 
 review-cases: build
 	$(PYTHON) scripts/review_cases.py -j 2
+
+model-records: setup
+	$(PYTHON) model/records.py build/signoff/balun build/trim_mismatch
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 PYTHON ?= python3
 
 .PHONY: layout layout-png
-layout: build/layout/balun_core.gds
+layout: build/layout/balun_core.gds build/extracted/balun_core.merged.spice
 
 # the script prints the wiring resistance of R1's leg and R2's common path (build/layout/wiring.txt)
 build/layout/balun_core.gds: layout/draw_core.py cells/balun_core.spice cells/balun_trim.spice
@@ -10,6 +10,12 @@ build/layout/balun_core.gds: layout/draw_core.py cells/balun_core.spice cells/ba
 	$(PYTHON) layout/draw_core.py --out $@.tmp > build/layout/wiring.txt
 	@cat build/layout/wiring.txt
 	mv $@.tmp $@
+
+# Magic's extraction (signoff extract), each device's fingers then merged into one instance with
+# nf = n: the netlist that signoff/balun.toml simulates, 2.5 times faster in cal
+build/extracted/balun_core.merged.spice: build/layout/balun_core.gds scripts/merge_fingers.py
+	signoff extract signoff/balun_core.toml balun_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/balun_core.spice $@
 
 # doc/layout.png, the committed picture of the layout; not part of the build
 layout-png: build/layout/balun_core.gds
