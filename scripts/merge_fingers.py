@@ -4,12 +4,12 @@
 Magic writes every finger of a multi-finger device as a device of its own (M1's 22 fingers, R1's
 pfet's 110, the trim switches'). With capacitance-only extraction the fingers of one device share
 all four nets, so one instance of the finger with m = n and the mean junction areas and perimeters
-is the same circuit. The kit's model then bins on the finger's width, as for Magic's fingers (an
-instance with w = n * w_finger and nf = n bins on the whole width in ngspice 45: M1 took the wide
-bin and 44 % more current at the same bias), and mult = n sets its mismatch to that of the whole
-width: one draw for the device where Magic's netlist draws for each finger. Every capacitor and
-resistor is kept as extracted. Fingers merge only with the same model, l and w, gate, bulk and
-the same pair of source/drain nets (either way round: areas go with their nets).
+is the same circuit: `trim` gave every figure to its last digit at tt and ss_hot against Magic's
+netlist. An instance with w = n * w_finger and nf = n did not (span 0.003 dB low at tt, 0.007 dB
+at ss_hot; cause not found). mult = n sets the mismatch to that of the whole width: one draw for
+the device where Magic's netlist draws for each finger. Every capacitor and resistor is kept as
+extracted. Fingers merge only with the same model, l and w, gate, bulk and the same pair of
+source/drain nets (either way round: areas go with their nets).
 
 Usage: python3 scripts/merge_fingers.py EXTRACTED.spice OUT.spice
 """
