@@ -1,16 +1,19 @@
 model_core: small-signal figures of the RF path for the model (model/bench.py), 2.4 GHz
 * Holds what benches/trim.sp holds (balun_core with balun_trim, balun_bias, the detector pair
 * powered down, the mixer loads, the routes of balun_top) with three test fixtures that are
-* open in every run but their own, and three replicas of M1 (m1_replica.spice, which
+* open in every run but their own, and four replicas of M1 (m1_replica.spice, which
 * model/bench.py types out from M1's devices in the netlist under test) at M1's own terminal
 * voltages: the extracted core renumbers its devices, so M1's gm cannot be read in place.
 * WRITES (one row a code, appended)
 *   model_op.txt     code, core current, V(G), V(OUTN), V(OUTP)
 *   model_rf.txt     code, OUTP, OUTN, RFIN, G phasors (RFIN's source AC 1), replica currents:
-*                    drain and source under gate drive, drain under bulk drive, drain under
-*                    drain drive (re, im each)
+*                    drain and source under gate drive, drain under bulk drive, drain and
+*                    source under drain drive, drain under source drive (re, im each)
 *   model_yp.txt     code, V(OUTP) for 1 A into OUTP, gate bootstrapped to OUTP, OUTN grounded
-*   model_yn.txt     code 16: V(OUTN) for 1 A into OUTN, gate and OUTP grounded
+*   model_yn.txt     code 16: V(OUTN) for 1 A into OUTN, gate and OUTP grounded; the current
+*                    out of OUTP into its ground
+*   model_yg.txt     code 16: V(G) under RFIN's source, both outputs grounded; the currents out
+*                    of OUTP and OUTN into their grounds
 *   model_half.txt   code 16, HALF on: OUTP, OUTN, RFIN, G phasors
 *   model_deton.txt  code 16, detectors on: the same
 *   model_noise.txt  code 16: input-referred noise density (.noise, no KLU)
@@ -83,13 +86,16 @@ VT29 T29 0 0
 VT30 T30 0 0
 
 * TEST FIXTURES
-* AC grounds: 1 F behind 1 Tohm (open), altered to 1 mohm (short); no DC path either way
+* AC grounds: 1 F behind 1 Tohm (open), altered to 1 mohm (short); no DC path either way;
+* VIP, VIN ammeters of the outputs' grounds
 RGG G GG 1e12
 CGG GG 0 1
 RGP OUTP GP 1e12
-CGP GP 0 1
+CGP GP IP 1
+VIP IP 0 0
 RGN OUTN GN 1e12
-CGN GN 0 1
+CGN GN IN 1
+VIN IN 0 0
 * test currents into the outputs, AC 0 but in their own test
 ITP 0 OUTP DC 0 AC 0
 ITN 0 OUTN DC 0 AC 0
@@ -108,9 +114,14 @@ XRA RDA RGA RSA 0 m1_replica
 VBB RBB 0 DC 0 AC 1
 VBD RDB RD 0
 XRB RDB RG RS RBB m1_replica
-* C: drain driven (gds)
+* C: drain driven (gds; the source's share, cds)
 VCD RDC RD DC 0 AC 1
-XRC RDC RG RS 0 m1_replica
+VCS RSC RS 0
+XRC RDC RG RSC 0 m1_replica
+* D: source driven (the drain's share, cm)
+VDS RSD RS DC 0 AC 1
+VDM RDD RD 0
+XRD RDD RG RSD 0 m1_replica
 
 .control
 set num_threads=1
@@ -159,7 +170,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let bdi = imag(i(vbd))
   let cdr = real(i(vcd))
   let cdi = imag(i(vcd))
-  wrdata model_rf.txt code pr pi nr ni rr ri gr gi adr adi asr asi bdr bdi cdr cdi
+  let csr = real(i(vcs))
+  let csi = imag(i(vcs))
+  let ddr = real(i(vdm))
+  let ddi = imag(i(vdm))
+  wrdata model_rf.txt code pr pi nr ni rr ri gr gi adr adi asr asi bdr bdi cdr cdi csr csi ddr ddi
   alter vrf acmag = 0
   alter itp acmag = 1
   alter egx gain = 1
@@ -184,11 +199,24 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let code = $c
     let nr = real(v(outn))
     let ni = imag(v(outn))
-    wrdata model_yn.txt code nr ni
+    let ipr = real(i(vip))
+    let ipi = imag(i(vip))
+    wrdata model_yn.txt code nr ni ipr ipi
     alter vrf acmag = 1
     alter itn acmag = 0
     alter rgg = 1e12
+    alter rgn = 1e-3
+    ac lin 1 2.4e9 2.4e9
+    let code = $c
+    let gr = real(v(g))
+    let gi = imag(v(g))
+    let ipr = real(i(vip))
+    let ipi = imag(i(vip))
+    let inr = real(i(vin))
+    let ini = imag(i(vin))
+    wrdata model_yg.txt code gr gi ipr ipi inr ini
     alter rgp = 1e12
+    alter rgn = 1e12
     alter vhalf dc = $vddval
     ac lin 1 2.4e9 2.4e9
     let pr = real(v(outp))

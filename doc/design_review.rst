@@ -73,9 +73,15 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
    * - R8
      - erratum in the seed paper's expanded drain gain
      - low
-     - the model uses the factored form
-     - the model's tests
-     - not built: the model comes next (pending ``model``)
+     - the model uses the factored form (22); the expanded form with the product term is a test
+       only
+     - ``tests/test_model.py`` (factored against expanded at 2.4 GHz); ``model`` bench at tt
+       (rows ``model_gain_p_match``, ``model_gain_n_match``, ``model_phase_match``), CI
+     - factored and corrected expanded forms agree, the erratum's sum far off (tests); the
+       paper's forms read the gains ~0.5 dB high (they leave out gds); the model's nodal form
+       with gds, Cgs, Cgd, M1's transcapacitance and the extracted couplings: −0.0007 and
+       +0.0014 dB, −0.004° at tt, worst 0.0023 dB and 0.008° at ss_hot (``signoff sim`` at tt, ss_hot,
+       ff_hot); the CI run's figures in the README
    * - R9
      - wiring resistance unseen by capacitance-only extraction
      - medium

@@ -80,23 +80,35 @@ def balanced_attenuation(gm_r, gmb_over_gm):
 
 
 # HYBRID PI
-# The paper's (2) keeps r_o before letting it go; kept here, with M1's Cgs and Cgd feeding the
-# gate's signal forward (C1 holds Cgd as a load, the gate at AC ground). Nodal equations at
-# the source (OUTP) and drain (OUTN): M [vs, vd] = g * vg + i_injected. With gds = cgs = cgd = 0
-# they give (6) and (22).
+# The paper's (2) keeps r_o before letting it go; kept here, with M1's capacitances and the
+# couplings outside it. cgs, cgd: the source's and the drain's charge per gate volt; cds: the
+# source's per drain volt; cm: the drain's per source volt beyond cds, a transcapacitance (the
+# drain's share of the channel charge follows vgs and vbs, and the kit's charge model is not
+# reciprocal). cgp, cgn, cpn: wiring from the gate to OUTP, the gate to OUTN, OUTP to OUTN.
+# Nodal equations at the source (OUTP) and drain (OUTN): M [vs, vd] = g * vg + i_injected.
+# Y1, Y2: each output with the other nodes grounded, but the gate following OUTP in Y2, so C1
+# holds cgd, cgn, cds and cpn, and C2 cds and cpn. With gds = 0 and no capacitance but C1 and
+# C2 they give (6) and (22).
 
-def nodal(s, gm, gmb, r1, c1, r2, c2, gds=0.0, cgs=0.0, cgd=0.0):
+def nodal(s, gm, gmb, r1, c1, r2, c2, gds=0.0, cgs=0.0, cgd=0.0, cds=0.0, cm=0.0,
+          cgp=0.0, cgn=0.0, cpn=0.0):
     y1 = 1 / r1 + s * c1
     y2 = 1 / r2 + s * c2
-    m = np.array([[y2 + gm + gmb + gds + s * cgs, -gds],
-                  [-(gm + gmb + gds), y1 + gds]], dtype=complex)
-    g = np.array([gm + s * cgs, -gm + s * cgd], dtype=complex)
+    # gate to OUTP, gate to OUTN, OUTP to OUTN: M1's and the wiring's
+    c_gp = cgs + cgp
+    c_gn = cgd + cgn
+    c_pn = cds + cpn
+    # M1's drain current per volt at its source, gate and drain fixed
+    g_s = gm + gmb + gds
+    m = np.array([[y2 + g_s + s * c_gp, -(gds + s * c_pn)],
+                  [-(g_s + s * c_pn - s * cm), y1 + gds]], dtype=complex)
+    g = np.array([gm + s * c_gp, -gm + s * c_gn], dtype=complex)
     return m, g
 
 
-def gains_hybrid(s, gm, gmb, r1, c1, r2, c2, gds=0.0, cgs=0.0, cgd=0.0):
-    """(OUTP, OUTN) over the gate."""
-    m, g = nodal(s, gm, gmb, r1, c1, r2, c2, gds, cgs, cgd)
+def gains_hybrid(s, gm, gmb, r1, c1, r2, c2, **terms):
+    """(OUTP, OUTN) over the gate; terms: gds, cgs, cgd, cds, cm, cgp, cgn, cpn of nodal."""
+    m, g = nodal(s, gm, gmb, r1, c1, r2, c2, **terms)
     vs, vd = np.linalg.solve(m, g)
     return vs, vd
 
@@ -118,11 +130,10 @@ def phase_deg(vn, vp):
 # against the source resistance's own at the gate (the bias tee and the loads' noise left out).
 # The bench's figure is the .noise one; this one shows where it comes from.
 
-def nf_db(gm, gmb, r1, c1, r2, c2, gds=0.0, cgs=0.0, cgd=0.0, r_s=50.0, gamma=2 / 3,
-          temp_c=27.0, f=F0):
+def nf_db(gm, gmb, r1, c1, r2, c2, r_s=50.0, gamma=2 / 3, temp_c=27.0, f=F0, **terms):
     s = 2j * math.pi * f
     kt4 = 4 * K_B * (temp_c + 273.15)
-    m, g = nodal(s, gm, gmb, r1, c1, r2, c2, gds, cgs, cgd)
+    m, g = nodal(s, gm, gmb, r1, c1, r2, c2, **terms)
     vs, vd = np.linalg.solve(m, g)
     signal = abs(vd - vs) ** 2 * kt4 * r_s
     out = 0.0

@@ -21,6 +21,8 @@ A0 = 0.088            # model_det.sp: ahi, its equal inputs (V peak)
 A_LO = 0.060          # alo, its second amplitude, for the detector law
 STEP = 1e-3           # its amplitude steps
 N_CYCLES = 24         # transient window, as benches/lin_post.py
+GM_MATCH = 0.005      # replica's gm against M1's in place, relative
+C_NOISE = 0.5e-15     # a coupling below minus this: replica and M1 differ
 
 
 class BenchError(Exception):
@@ -97,18 +99,37 @@ def printed(text, names):
 
 # BLOCK RUNS
 
+def couplings(m1, vn, ip_n, vg, ip_g, in_g):
+    """Wiring outside M1 (cgp, cgn, cpn) from the currents out of the outputs into their
+    grounds, in place: ip_n out of OUTP with V(OUTN) = vn driven; ip_g, in_g out of OUTP and
+    OUTN with V(G) = vg driven. Each is M1's term plus the wiring's; M1's is the replica's."""
+    to_p, to_n, p_from_n = ip_g / vg, in_g / vg, ip_n / vn
+    if abs(to_p.real / m1["gm"] - 1) > GM_MATCH or abs(-to_n.real / m1["gm"] - 1) > GM_MATCH:
+        raise BenchError(f"gm in place {to_p.real * 1e3:.3f} and {-to_n.real * 1e3:.3f} mS, "
+                         f"replica {m1['gm'] * 1e3:.3f} mS: the replica is not M1")
+    c = {"cgp": to_p.imag / W0 - m1["cgs"], "cgn": to_n.imag / W0 - m1["cgd"],
+         "cpn": p_from_n.imag / W0 - m1["cds"]}
+    for key, v in c.items():
+        if v < -C_NOISE:
+            raise BenchError(f"coupling {key} {v * 1e15:.2f} fF negative: the replica is not M1")
+    return c
+
+
 def core_figures(d):
-    """M1, R1, C1, R2, C2 and the trim map from model_core.sp's files in d."""
+    """M1, R1, C1, R2, C2, the couplings and the trim map from model_core.sp's files in d."""
     op = per_code(os.path.join(d, "model_op.txt"), 6)
-    rf = per_code(os.path.join(d, "model_rf.txt"), 18)
+    rf = per_code(os.path.join(d, "model_rf.txt"), 22)
     yp = per_code(os.path.join(d, "model_yp.txt"), 4)
-    yn = one_row(os.path.join(d, "model_yn.txt"), 4)
+    yn = one_row(os.path.join(d, "model_yn.txt"), 6)
+    yg = one_row(os.path.join(d, "model_yg.txt"), 8)
     k = bm.RESET_CODE
-    # replicas: drain current into M1 is minus the ammeter's
+    # replicas: drain current into M1 is minus the ammeter's, source current out of M1 the
+    # ammeter's
     m1 = []
     for r in rf:
+        cds = r[19] / W0
         m1.append({"gm": -r[10], "cgd": r[11] / W0, "cgs": r[13] / W0,
-                   "gmb": -r[14], "gds": -r[16]})
+                   "gmb": -r[14], "gds": -r[16], "cds": cds, "cm": -r[21] / W0 + cds})
     for key in ("gm", "gmb", "gds"):
         if not all(p[key] > 0 for p in m1):
             raise BenchError(f"replica {key} not positive: M1 not biased")
@@ -126,7 +147,9 @@ def core_figures(d):
     imb = np.array([bm.imbalance_db(n, p) for n, p in zip(vn, vp)])
     half = one_row(os.path.join(d, "model_half.txt"), 9)
     deton = one_row(os.path.join(d, "model_deton.txt"), 9)
-    return {"op": op[k], "m1": m1, "r1": r1, "c1": c1, "r2": r2, "c2": c2,
+    wires = couplings(m1[k], phasor(yn, 2), phasor(yn, 4), phasor(yg, 2), phasor(yg, 4),
+                      phasor(yg, 6))
+    return {"op": op[k], "m1": m1, "r1": r1, "c1": c1, "r2": r2, "c2": c2, "wires": wires,
             "vp": vp, "vn": vn, "vg": vg, "imb": imb,
             "half_db": bm.imbalance_db(phasor(half, 3), phasor(half, 1)) - imb[k],
             "deton_db": bm.imbalance_db(phasor(deton, 3), phasor(deton, 1)) - imb[k]}
@@ -213,12 +236,14 @@ def main():
     m1 = core["m1"][k]
     gm, gmb, gds, cgs, cgd = m1["gm"], m1["gmb"], m1["gds"], m1["cgs"], m1["cgd"]
     r1, c1, r2, c2 = core["r1"], core["c1"], core["r2"][k], core["c2"][k]
+    terms = dict(gds=gds, cgs=cgs, cgd=cgd, cds=m1["cds"], cm=m1["cm"], **core["wires"])
     s = 1j * W0
     a_p = bm.gain_p(s, gm, gmb, r2, c2)
     a_n = bm.gain_n(s, gm, gmb, r1, c1, r2, c2)
-    h_p, h_n = bm.gains_hybrid(s, gm, gmb, r1, c1, r2, c2, gds, cgs, cgd)
+    h_p, h_n = bm.gains_hybrid(s, gm, gmb, r1, c1, r2, c2, **terms)
     vg = core["vg"][k]
     ac_p, ac_n = core["vp"][k] / vg, core["vn"][k] / vg
+    phase_err = (bm.phase_deg(h_n, h_p) - bm.phase_deg(ac_n, ac_p) + 180) % 360 - 180
     # the equations' trim map: R2 and C2 per code, R1 and C1 as at the reset code
     imb_eq = [bm.imbalance_db(bm.gain_n(s, p["gm"], p["gmb"], r1, c1, r, c),
                               bm.gain_p(s, p["gm"], p["gmb"], r, c))
@@ -255,6 +280,9 @@ def main():
         ("det_offset_mv", chain.off[False] / chain.slope[False][0] * 1e3, 4),
         ("gm_ms", gm * 1e3, 3), ("gmb_ms", gmb * 1e3, 3), ("gds_ms", gds * 1e3, 3),
         ("cgs_ff", cgs * 1e15, 2), ("cgd_ff", cgd * 1e15, 2),
+        ("cds_ff", m1["cds"] * 1e15, 2), ("cm_ff", m1["cm"] * 1e15, 2),
+        ("cgp_ff", core["wires"]["cgp"] * 1e15, 2), ("cgn_ff", core["wires"]["cgn"] * 1e15, 2),
+        ("cpn_ff", core["wires"]["cpn"] * 1e15, 2),
         ("r1_ohm", r1, 3), ("r2_ohm", r2, 3), ("c1_ff", c1 * 1e15, 2), ("c2_ff", c2 * 1e15, 2),
         ("r2_code0_ohm", core["r2"][0], 3), ("r2_code31_ohm", core["r2"][-1], 3),
         ("pole_p_ghz", bm.pole_p_hz(gm, gmb, r2, c2) / 1e9, 2),
@@ -271,6 +299,9 @@ def main():
         ("phase_hybrid_deg", bm.phase_deg(h_n, h_p), 2),
         ("ac_gain_p_db", 20 * math.log10(abs(ac_p)), 3), ("ac_gain_n_db", 20 * math.log10(abs(ac_n)), 3),
         ("ac_phase_deg", bm.phase_deg(ac_n, ac_p), 2),
+        ("gain_p_err_db", 20 * math.log10(abs(h_p / ac_p)), 4),
+        ("gain_n_err_db", 20 * math.log10(abs(h_n / ac_n)), 4),
+        ("phase_err_model_deg", phase_err, 3),
         ("imbalance_eq_db", imb_eq[k], 4), ("ac_imbalance_db", core["imb"][k], 4),
         ("span_eq_db", imb_eq[-1] - imb_eq[0], 4), ("span_db", trim.span_db(), 4),
         ("step_max_db", float(np.max(np.abs(trim.steps()))), 4),
@@ -278,7 +309,7 @@ def main():
         ("h2_pct", tran["h2_pct"], 3), ("det_h2_db", tran["p2p_db"], 4),
         ("large_signal_db", ls_shift, 4),
         ("nf_db_est", nf_from_noise(os.path.join(dirs["core"], "model_noise.txt"), temp), 3),
-        ("nf_eq_db", bm.nf_db(gm, gmb, r1, c1, r2, c2, gds, cgs, cgd, temp_c=temp), 3),
+        ("nf_eq_db", bm.nf_db(gm, gmb, r1, c1, r2, c2, temp_c=temp, **terms), 3),
     ]
     for name, value, digits in figures:
         if not math.isfinite(value):

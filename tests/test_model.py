@@ -79,6 +79,80 @@ def test_hybrid_reduces_to_the_paper_and_ro_lowers_the_gains():
     assert abs(vd2) < abs(vd) and abs(vs2) < abs(vs)
 
 
+def test_transcapacitance_turns_outn_forward():
+    # cm alone (no C1, C2): vs = gm*R2 / (1 + (gm + gmb)*R2) = 0.6097, and the drain's current
+    # gm/(1 + (gm + gmb)*R2) = 12.62 mS gains s*cm*vs = j0.368 mS at 40 fF: OUTN leads 180 by
+    # atan(0.02913) = 1.669 degrees, by hand
+    p = dict(CORE, c1=0.0, c2=0.0)
+    vs, vd = bm.gains_hybrid(S0, **p, cm=40e-15)
+    assert abs(vs) == pytest.approx(0.60972, abs=1e-4)
+    assert bm.phase_deg(vd, vs) == pytest.approx(181.669, abs=0.005)
+
+
+def m1_circuit(cgp=2.3e-15, cgn=3.6e-15, cpn=18.6e-15):
+    """A small-signal circuit near the core's at tt: each node's row of currents into the
+    network per volt at (G, S, D), M1's and the whole circuit's, and gmb."""
+    s, gm, gmb, gds = S0, 40e-3, 4.9e-3, 2.0e-3
+    # M1: the drain's charge per gate and source volt is not the gate's per drain volt
+    m1 = {"sg": -gm - s * 64e-15, "ss": gm + gmb + gds + s * 106e-15, "sd": -gds - s * 1.6e-15,
+          "dg": gm - s * 53e-15, "ds": -(gm + gmb + gds) + s * 38e-15, "dd": gds + s * 54e-15}
+    whole = dict(m1)
+    whole["sg"] -= s * cgp
+    whole["ss"] += 1 / 48.3 + s * 150e-15 + s * (cgp + cpn)
+    whole["sd"] -= s * cpn
+    whole["dg"] -= s * cgn
+    whole["ds"] -= s * cpn
+    whole["dd"] += 1 / 48.8 + s * 150e-15 + s * (cgn + cpn)
+    return m1, whole, gmb
+
+
+def taken_as_the_bench_takes_them(m1, whole, gmb):
+    """gm, ..., R1, C1, R2, C2 and the couplings as model/bench.py takes them."""
+    w = 2 * math.pi * bm.F0
+    rep = {"gm": m1["dg"].real, "gds": m1["dd"].real, "cgs": -m1["sg"].imag / w,
+           "cgd": -m1["dg"].imag / w, "cds": -m1["sd"].imag / w}
+    rep["cm"] = m1["ds"].imag / w + rep["cds"]
+    y_p = whole["ss"] + whole["sg"]           # gate following OUTP, OUTN grounded
+    y_n = whole["dd"]                         # gate and OUTP grounded
+    loads = {"r2": 1 / (y_p.real - gmb - rep["gds"]), "c2": y_p.imag / w,
+             "r1": 1 / (y_n.real - rep["gds"]), "c1": y_n.imag / w}
+    # currents out of the outputs into their grounds: OUTN driven at 1 V, then the gate at 1 V
+    wires = bench.couplings(rep, 1.0, -whole["sd"], 1.0, -whole["sg"], -whole["dg"])
+    return rep, loads, wires
+
+
+def test_nodal_gives_back_the_circuit_its_terms_were_taken_from():
+    m1, whole, gmb = m1_circuit()
+    rep, loads, wires = taken_as_the_bench_takes_them(m1, whole, gmb)
+    assert wires["cgp"] == pytest.approx(2.3e-15, rel=1e-9)
+    assert wires["cgn"] == pytest.approx(3.6e-15, rel=1e-9)
+    assert wires["cpn"] == pytest.approx(18.6e-15, rel=1e-9)
+    m = np.array([[whole["ss"], whole["sd"]], [whole["ds"], whole["dd"]]])
+    want_p, want_n = np.linalg.solve(m, -np.array([whole["sg"], whole["dg"]]))
+    terms = {k: rep[k] for k in ("gds", "cgs", "cgd", "cds", "cm")}
+    got_p, got_n = bm.gains_hybrid(S0, rep["gm"], gmb, **loads, **terms, **wires)
+    assert abs(got_p / want_p - 1) < 1e-9 and abs(got_n / want_n - 1) < 1e-9
+    # without cm and the couplings (the form before): OUTN over a degree behind, 0.02 dB low
+    old = {k: rep[k] for k in ("gds", "cgs", "cgd")}
+    old_p, old_n = bm.gains_hybrid(S0, rep["gm"], gmb, **loads, **old)
+    assert bm.phase_deg(old_n, old_p) - bm.phase_deg(want_n, want_p) < -1.0
+    assert 20 * math.log10(abs(old_n / want_n)) < -0.01
+
+
+def test_couplings_refuse_a_replica_that_is_not_m1():
+    m1, whole, gmb = m1_circuit()
+    rep, _, _ = taken_as_the_bench_takes_them(m1, whole, gmb)
+    with pytest.raises(bench.BenchError):
+        bench.couplings(dict(rep, gm=rep["gm"] * 1.02), 1.0, -whole["sd"], 1.0, -whole["sg"],
+                        -whole["dg"])
+    with pytest.raises(bench.BenchError):
+        bench.couplings(dict(rep, cgd=rep["cgd"] + 5e-15), 1.0, -whole["sd"], 1.0, -whole["sg"],
+                        -whole["dg"])
+    # OUTP's and OUTN's currents swapped: gm's sign is wrong on both
+    with pytest.raises(bench.BenchError):
+        bench.couplings(rep, 1.0, -whole["sd"], 1.0, -whole["dg"], -whole["sg"])
+
+
 def test_imbalance_and_phase_signs():
     p = CORE
     ap = bm.gain_p(S0, p["gm"], p["gmb"], p["r2"], p["c2"])
