@@ -1,8 +1,10 @@
 # The drawn RF core; included by the top Makefile, run at the project root.
 PYTHON ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout gds layout-png
+# the drawn core and the netlist that signoff/balun.toml simulates; `gds` draws alone
 layout: build/layout/balun_core.gds build/extracted/balun_core.merged.spice
+gds: build/layout/balun_core.gds
 
 # the script prints the wiring resistance of R1's leg and R2's common path (build/layout/wiring.txt)
 build/layout/balun_core.gds: layout/draw_core.py cells/balun_core.spice cells/balun_trim.spice
