@@ -244,6 +244,31 @@ moves that window too. With four cases at once, each `signoff sim` also running 
 parallel, the kernel killed five ngspice runs of about 2 GB for memory and two cases failed. The
 record now runs two cases at a time, one ngspice a case.
 
+**CI took 43 minutes, most of it the extracted core's fingers.** The sign-off run on a clean clone
+of 8010c42 spent 19,724 CPU-seconds in its benches, 14,906 of them in `cal` (20 runs) and `wake`
+(4 runs) (`scripts/ci_times.py`). Longer steps did not help: `cal` at tt took 500 s with 23 ps,
+589 s with 35 ps and 609 s with 47 ps (the error control, not the step limit, sets the step, and
+longer trials are likely rejected more often; not counted). Magic writes each finger as a transistor of its own, 331
+in the core against 35 devices drawn; the same 0.8 µs of `cal` took 145 s on that netlist and 49 s
+with the core schematic. Fix: `scripts/merge_fingers.py` turns each device's fingers, which share
+all four nets in a capacitance-only extraction, into one instance of the finger with m = n and
+mult = n (the kit's mismatch term divides by the square root of l·w·mult), every capacitor kept.
+`trim` at tt and ss_hot then printed every figure to its last digit as on Magic's netlist, and
+`cal` at tt gave the same figures (imbalance 0.002 dB, gains −5.036 and −5.034 dB, 175.35°, code
+15 + HALF) in 181 s against 500 s. A first form, one instance with w = n·w_finger and nf = n, left
+the span 0.003 dB low at tt and 0.007 dB at ss_hot, under 3.0 dB there (cause not found); it was
+dropped. The drawn core's own configuration keeps Magic's netlist as signoff extracts it.
+
+**23 ps against 7 ps on the present cells.** `cal` at tt on Magic's netlist (tree 8010c42, run
+outside CI): 7 ps took 1368 s and gave imbalance 0.0093 dB, before trim 0.0606 dB, gains −5.030
+and −5.020 dB, phase 175.50°; 23 ps took 500 s and gave 0.0020, 0.053, −5.036, −5.034, 175.35°,
+the same codes (15 + HALF): within 0.014 dB and 0.15°. Only tt was compared.
+
+**The layout fault stopped in its build.** With `make layout` also extracting the core for the
+merged netlist, the planted `layout_mm_gate_via` never reached sign-off's LVS: `signoff extract`
+matched the faulty layout first and refused it, and a failed build is no catch (CI on a clean
+clone of b4fdd3a). Fix: `make -f layout/layout.mk gds` draws alone, and the fault builds with it.
+
 ## ngspice practice in the benches
 
 - Windows of a transient are cut by index vectors computed first and read through `$&`
