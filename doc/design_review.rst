@@ -79,9 +79,8 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        (rows ``model_gain_p_match``, ``model_gain_n_match``, ``model_phase_match``), CI
      - factored and corrected expanded forms agree, the erratum's sum far off (tests); the
        paper's forms read the gains ~0.5 dB high (they leave out gds); the model's nodal form
-       with gds, Cgs, Cgd, M1's transcapacitance and the extracted couplings: −0.0007 and
-       +0.0014 dB, −0.004° at tt, worst 0.0023 dB and 0.008° at ss_hot (``signoff sim`` at tt, ss_hot,
-       ff_hot); the CI run's figures in the README
+       with gds, Cgs, Cgd, M1's transcapacitance and the extracted couplings: −0.0003 and +0.0006 dB,
+       −0.001° at tt (CI, e81ca6c)
    * - R9
      - wiring resistance unseen by capacitance-only extraction
      - medium

@@ -33,23 +33,25 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit e523193 (`signoff run signoff/balun.toml`, 2026-12-26),
-copied from `build/signoff/balun/spec/table.md`, with a column added here that says what the core
-was in the row's bench: **extracted** (the drawn `balun_core` through Magic's capacitance
-extraction, in `trim`, `cal`, `wake`, `lin`, `noise`, `startup` and `bias`) or absent (the
-detector and comparator benches). Every other block is **schematic** (hand-written cells with
-estimated wire loads), kit models, ngspice 45, the logic co-simulated; no figure is from the model.
-signoff writes "on the schematic" in its status column for every row of this configuration. Rows
-marked missed or not measured stand in `signoff/pending` with their reasons; stretch rows gate
-nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which is not a sign-off.
+From `.ci/run` on a clean clone of commit e81ca6c (`signoff run signoff/balun.toml`, 2026-12-26,
+nothing else running), copied from `build/signoff/balun/spec/table.md`, with a column added here
+that says what the core was in the row's bench: **extracted** (the drawn `balun_core` through
+Magic's capacitance extraction, each device's fingers merged, in `trim`, `cal`, `wake`, `lin`,
+`noise`, `startup`, `bias` and `model`), absent (the detector and comparator benches), or none (the
+logic's RTL bench and its routed flow). Every other block is **schematic** (hand-written cells with
+estimated wire loads), kit models, ngspice 45, the logic co-simulated. The `model` rows compare the
+**model** (`model/balun_model.py`) with the transistors of the same bench. signoff writes "on the
+schematic" in its status column for every simulated row of this configuration. Rows marked missed
+stand in `signoff/pending` with their reasons; stretch rows gate nothing. The verdict of that run
+is SIGNOFF OPEN for both configurations, which is not a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 2.4 GHz, source output OUTP, after calibration | at least -8 | -5.28 | dB | ff_hot | -5.28 | -5.036 | met on the schematic | extracted |
 | Gain at 2.4 GHz, drain output OUTN, after calibration | at least -8 | -5.306 | dB | ff_hot | -5.306 | -5.034 | met on the schematic | extracted |
 | Main function, typical: amplitude imbalance after calibration | at least -1, at most 1 | 0.002 | dB | tt | 0.002 | 0.002 | met on the schematic | extracted |
-| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0258 | 0.0584 | met on the schematic | extracted |
-| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 0.0878 | dB | tt sample 14 | -0.0516 | 0.0878 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, every corner | at least -1, at most 1 | 0.0583 | dB | ss_cold | -0.0258 | 0.0583 | met on the schematic | extracted |
+| Amplitude imbalance after calibration, offsets included, fixed-seed mismatch run | at least -1, at most 1 | 0.1121 | dB | tt sample 7 | -0.0644 | 0.1121 | met on the schematic | extracted |
 | Amplitude imbalance before trim, at the reset code (reported only) | no limit | 0.053 | dB | tt | -0.17 | 0.3058 | measured on the schematic (stretch) | extracted |
 | Phase difference OUTN against OUTP at 2.4 GHz | at least 170, at most 190 | 174.75 | deg | ss_hot | 174.75 | 175.35 | met on the schematic | extracted |
 | Stretch: phase error from 180 degrees | at most 5 | 5.245 | deg | ss_hot | 4.651 | 5.245 | missed on the schematic (stretch) | extracted |
@@ -60,14 +62,14 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Gain change at 150 mV peak input against small signal, worse output | at least -1, at most 1 | 0.0361 | dB | tt | 0.0361 | 0.0361 | met on the schematic | extracted |
 | Stretch: noise figure from 50 ohm, estimated from .noise | at most 12 | 4.84 | dB | ss_hot | 4.01 | 4.84 | met on the schematic (stretch) | extracted |
 | Core current after a supply ramp, reference started alone | at least 1 | 3.3268 | mA | ss_cold tramp=1e-06 | 3.3268 | 7.5021 | met on the schematic | extracted |
-| Model's calibrated imbalance minus the transistors' | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |  |
-| Self-checking logic bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |  |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
+| Model's calibrated imbalance minus the transistors' | at least -0.2, at most 0.2 | 0.0048 | dB | tt | 0.0048 | 0.0048 | met on the schematic | extracted |
+| Self-checking logic bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | none (RTL) |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | none (RTL) |
+| Setup slack, slow corner, 5% derate | at least 0 | 28.026 | ns | tt | 28.026 | 28.026 | met | none (routed logic) |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.84 | ns | tt | 0.84 | 0.84 | met | none (routed logic) |
+| Setup slack, fast corner, 5% derate | at least 0 | 35.037 | ns | tt | 35.037 | 35.037 | met | none (routed logic) |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.234 | ns | tt | 0.234 | 0.234 | met | none (routed logic) |
+| Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | none (routed logic) |
 | Imbalance after a second calibration, woken by a one-clock RSTN pulse after DONE | at least -1, at most 1 | 0.0584 | dB | ss_cold | -0.0259 | 0.0584 | met on the schematic | extracted |
 | Second calibration done within 2 us of its reset release | at most 2 | 1.8851 | us | ss_cold | 1.885 | 1.8851 | met on the schematic | extracted |
 | Gain at 2.4 GHz, OUTP, at the code nearest balance (.ac of the RF path) | at least -8 | -5.289 | dB | ff_hot | -5.289 | -4.992 | met on the schematic | extracted |
@@ -112,12 +114,16 @@ nothing. The verdict of that run is SIGNOFF OPEN for both configurations, which 
 | Largest difference between the two SWAP states' path gains to one follower gate, every mismatch sample (R17) | at most 0.2 | 0.079014 | % | tt sample 7 | 0.0024512 | 0.079014 | met on the schematic | schematic (no core) |
 | Detector pair and comparator after the swap-and-average, referred to the RF amplitude at 88 mV (R12, R15) | at most 0.6 | 0.10755 | mV | tt, sigma of 30 samples | 0.10755 | 0.10755 | met on the schematic | schematic (no core) |
 | Reported: detector pair and comparator with SWAP low alone, before the average; the overrun it can cause is bounded by the balance's centring (R15) | at most 1.9 | 19.128 | mV | tt, sigma of 30 samples | 19.128 | 19.128 | missed on the schematic (stretch) | schematic (no core) |
+| Model's gain at OUTP minus the .ac's, reset code (R8) | at least -0.05, at most 0.05 | -0.0003 | dB | tt | -0.0003 | -0.0003 | met on the schematic | extracted |
+| Model's gain at OUTN minus the .ac's, reset code (R8) | at least -0.05, at most 0.05 | 0.0006 | dB | tt | 0.0006 | 0.0006 | met on the schematic | extracted |
+| Model's phase OUTN against OUTP minus the .ac's, reset code (R8) | at least -1, at most 1 | -0.001 | deg | tt | -0.001 | -0.001 | met on the schematic | extracted |
 
-`signoff run signoff/balun_core.toml` in the same run (the drawn core): Magic and KLayout DRC clean,
-netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.0042 dB at ss_hot (met, at least 3),
-`trim_gain_p_drawn` and `trim_gain_n_drawn` −5.289 and −5.257 dB at ff_hot (met), `trim_phase_drawn`
-175.01° at ss_hot (met), `trim_step_drawn` 0.1017 dB at ff_hot (missed, pending); the planted layout
-fault caught by LVS.
+`signoff run signoff/balun_core.toml` in the same run (the drawn core, on Magic's netlist): Magic
+and KLayout DRC clean, netgen LVS matched, area 7738 µm²; `trim_span_drawn` 3.0042 dB at ss_hot
+(met, at least 3), `trim_gain_p_drawn` and `trim_gain_n_drawn` −5.289 and −5.257 dB at ff_hot (met),
+`trim_phase_drawn` 175.01° at ss_hot (met), `trim_step_drawn` 0.1017 dB at ff_hot (missed,
+pending); the planted layout fault caught by LVS. The four planted faults of `signoff/balun.toml`
+(`trim_branch_copied`, `trim_node_copied`, `r1_pfet_copied`, `logic_q_uninverted`) were caught.
 
 ## Sign-off
 
@@ -125,42 +131,80 @@ The project needs the sign-off tool `signoff` (on PATH): it judges what the proj
 and builds nothing itself. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is a list of
 open items, not a pass. `signoff/balun.toml` holds the whole IP (the locked
-`signoff/balun.limits.toml`, the benches, and the project's own rows for design budgets and
-review cases), with the drawn core extracted in every bench that holds it;
-`signoff/balun_core.toml` judges the drawn core itself (Magic and KLayout DRC, netgen LVS,
-extraction, the locked `trim_span_drawn` and the trim's gains, phase and step on the extracted
-core) and its planted layout fault.
+`signoff/balun.limits.toml`, the benches, the model, the logic's bench and flow, and the project's
+own rows for design budgets and review cases); every bench that holds the core simulates the drawn
+core extracted, as Magic's netlist with each device's fingers merged into one instance
+(`scripts/merge_fingers.py`, m = n: the same circuit, 2.8 times faster in `cal`).
+`signoff/balun_core.toml` judges the drawn core itself on Magic's netlist as signoff extracts it
+(Magic and KLayout DRC, netgen LVS, extraction, the locked `trim_span_drawn` and the trim's gains,
+phase and step) and its planted layout fault.
 
 ## Commands
 
-On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator, Magic, netgen, KLayout and
-`signoff`:
+On a fresh machine with the kit under PDK_ROOT, ngspice 45, Verilator, Icarus, Magic, netgen,
+KLayout, OpenROAD-flow-scripts in FLOW_HOME and `signoff`:
 
     make cal     # set-up, build of the logic and the drawn core, then the calibrated balun at
-                 # tt: imbalance, gains, phase, calibration time (one run, about 5 minutes)
-    make test    # set-up, then the tests of the measurement and record code
+                 # tt: imbalance, gains, phase, calibration time (one run, about 3 minutes)
+    make test    # set-up, then the tests of the measurement, model, logic and record code
 
-Others: `make layout` (the drawn core, `build/layout/balun_core.gds`, and the wiring resistance
-of R1's leg and R2's common path), `make layout-png` (`doc/layout.png`), `make tables` (gm/ID
+Others: `make layout` (the drawn core, `build/layout/balun_core.gds`, the wiring resistance of
+R1's leg and R2's common path, and the merged netlist `build/extracted/balun_core.merged.spice`),
+`make layout-png` (`doc/layout.png`), `make logic` (the logic's bench and reset test, Icarus),
+`make flow` and `make flow-png` (the logic through the kit's OpenROAD flow, `doc/flow.png`; the
+flow's own `make lvs` fails as installed on this machine and is left out), `make tables` (gm/ID
 and delay tables into `build/tables`, `doc/gmid.png`), `make signoff` (every configuration in
 `signoff/`), `make plots` (`doc/trim.png`, `doc/cal.png` from the last sign-off run), and the
-records outside CI, each written to `doc/` by its generator, failures too: `make crossings`,
-`make trim-mismatch`, `make trim-drift`, `make review-cases`. `.ci/run` is the whole CI:
-39 minutes (2392 s) on this machine's 8 cores, on a clean clone of commit e523193, 2026-12-26,
-with nothing else running; the run before it, on 88ccc2e, took 73 minutes while record runs
-shared the cores, and one on b3a8fac with 7 ps steps 49 minutes. `cal` and `wake` step at 23 ps.
+records outside CI, each written to `doc/` by its generator, failures too: `make model-records`,
+`make crossings`, `make trim-mismatch`, `make trim-drift`, `make review-cases`.
+
+## CI time
+
+`.ci/run` is the whole CI. On a clean clone of e81ca6c, with nothing else running on this
+machine's 8 cores, it took **24 minutes** (2026-12-26); on 8010c42 it took 43 minutes (2602 s),
+and on e523193, with nothing else running, 39 minutes (2392 s). Bench by bench, from the run
+folders (`scripts/ci_times.py`; run by run in `doc/ci-times.md`):
+
+| bench | runs | before, 8010c42: CPU s | longest run s | after, e81ca6c: CPU s | longest run s |
+|---|---|---|---|---|---|
+| cal | 20 | 11161 | 630 | 4308 | 232 |
+| detcmp | 30 | 3404 | 121 | 3506 | 120 |
+| wake | 4 | 3745 | 979 | 1233 | 325 |
+| det | 4 | 811 | 206 | 730 | 189 |
+| cmp | 4 | 401 | 102 | 390 | 99 |
+| model | 1 | — | — | 236 | 236 |
+| flow | 1 | — | — | 160 | 160 |
+| trim | 9 | 96 | 17 | 22 | 4 |
+| lin | 1 | 49 | 49 | 11 | 11 |
+| swap_ac | 34 | 14 | 1 | 9 | 0 |
+| startup | 8 | 16 | 3 | 5 | 1 |
+| bias | 4 | 23 | 7 | 4 | 1 |
+| noise | 4 | 4 | 1 | 2 | 1 |
+| logic | 1 | — | — | 0 | 0 |
+| all, wall from the first run to the last: 2526 s before, 1380 s after | 122, 125 | 19724 | | 10617 | |
+
+The whole-IP benches took most of it on Magic's netlist of the core, which writes each finger as a
+transistor (331 against 35 drawn devices); they now simulate the same netlist with each device's
+fingers merged into one instance with m = n (`scripts/merge_fingers.py`, run by `make layout`),
+which gave every `trim` figure to its last digit at tt and ss_hot and the same `cal` figures at tt,
+in 181 s against 500 s. Longer steps did not help (`cal` at tt: 500 s at 23 ps, 589 s at 35 ps, 609
+s at 47 ps), and 23 ps stays within 0.014 dB and 0.15° of 7 ps at tt (`doc/design-notes.md`). No
+sample, corner or row was removed; the model, logic and flow benches were added.
 
 ## Where things are
 
 `cells/` the blocks, one hand-written SPICE subcircuit each (`balun_core`, `balun_trim`,
 `balun_bias`, `balun_det`, `balun_cmp`; `balun_logic` holds the kit cells around the logic and
 `balun_top` assembles the IP) · `layout/` the gdstk script that draws the core and trim ·
-`rtl/` the calibration logic and its d_cosim wrapper · `benches/` ngspice decks and their
-scripts · `scripts/` gm/ID, delay and trim-width generators and the record scripts ·
-`crossings/` the configuration of the crossings · `signoff/` configurations, locked limits,
-`pending` · `tests/` measurement and record tests, cases, planted faults · `doc/` documents.
+`rtl/` the calibration logic, its d_cosim wrapper, its self-checking bench with a behavioural
+balun and its reset test · `flow/` the logic through the kit's OpenROAD flow · `model/` the model
+of errors and noise, its bench and its records · `benches/` ngspice decks and their scripts ·
+`scripts/` gm/ID, delay and trim-width generators, the finger merge, the record scripts and
+`ci_times.py` · `crossings/` the configuration of the crossings · `signoff/` configurations,
+locked limits, `pending` · `tests/` measurement, model and record tests, cases, planted faults ·
+`doc/` documents.
 
 Documents: `doc/datasheet.md`, `doc/design_review.rst` (every review finding and case, its fix
 and the run that covers it), `doc/design-notes.md` (failures met and their fixes), and the
-generated records `doc/crossings.md`, `doc/trim_mismatch.md`, `doc/trim_drift.md` and
-`doc/review-cases.md`.
+generated records `doc/model.md`, `doc/crossings.md`, `doc/trim_mismatch.md`, `doc/trim_drift.md`
+and `doc/review-cases.md`.

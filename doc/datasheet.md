@@ -1,11 +1,13 @@
 # imago-split balun: datasheet
 
 Self-calibrating 2.4 GHz common-source/drain active balun, SKY130 (sky130A), 1.62 to 1.98 V,
-−40 to 85 °C. The RF core and its trim are drawn (`layout/draw_core.py`) and every figure that
-holds the core is **extracted** for the core (Magic's capacitance extraction of the drawn core)
-and **schematic** for the other blocks (hand-written cells with junction areas and estimated wire
-loads); kit models, ngspice 45, the logic co-simulated through d_cosim. No figure here is from
-the model (not built yet). Each figure names the run that made it.
+−40 to 85 °C. Every figure says where it comes from: **extracted** for the core (the drawn
+`balun_core` with its trim through Magic's capacitance extraction; in the whole-IP benches with
+each device's fingers merged into one instance, `scripts/merge_fingers.py`), **schematic** for the
+other blocks (hand-written cells with junction areas and estimated wire loads; kit models, ngspice
+45, the logic co-simulated through d_cosim), or **model** (`model/balun_model.py`). Each figure
+names the run that made it; "the CI run" is `.ci/run` on a clean clone of e81ca6c (2026-12-26),
+whose table the README copies.
 
 ## Pins
 
@@ -19,32 +21,47 @@ the model (not built yet). Each figure names the run that made it.
 | RSTN | in | low: reset (code 16, detectors on); rising: starts a calibration (a wake) |
 | DONE | out | high when the calibration has ended; the detectors and comparator are then off |
 
-The calibration needs the 2.4 GHz tone at RFIN while it runs; without it the search still ends
-on time, on an arbitrary code.
+## Operation
 
-## Calibration
+**Reset.** While RSTN is low the logic holds code 16 with HALF off, SWAP low, DET_EN high (the
+detectors run during reset, so they have settled when it ends), CMP_CLK low and DONE low. RSTN
+low acts at once, also in the middle of a search; its release passes a two-stage synchroniser.
 
-At every RSTN rise the logic runs two successive-approximation searches of the 5-bit code,
-three clock cycles a bit: search A with SWAP low, search B with SWAP high (the detectors' inputs
-exchanged by a crossbar) and the comparator's sense inverted. They end on x − e and x + e (x the
-balance, e the chain's offset in codes), and the code is set to their rounded mean: h = cA + cB +
-1, code = h >> 1, HALF = h & 1 (a half-step branch). A search that runs past code 0 or 31 stops
-there; two clipped searches give 16, so the error is bounded by the balance's distance from 16,
-which the trim keeps within 16 ± 4 at every corner. DONE rises 1.875 µs after RSTN rises; the
-detectors and comparator are then off and SWAP low.
+**The two searches.** From the fourth clock after RSTN rises the logic runs two
+successive-approximation searches of the 5-bit code, bits 4 to 0, about three clocks a bit (trial
+code set, CMP_CLK high on the last clock, Q taken on the next edge): search A with SWAP low,
+search B with SWAP high (a crossbar exchanges the detectors' inputs) and the comparator's sense
+inverted; between them the code returns to 16. Each search keeps the largest code that does not
+look too high, so search A ends on the floor of x − e and search B on the floor of x + e (x the
+balance, e the chain's offset, both in codes). The code is then set to their rounded mean: h =
+cA + cB + 1, code = h >> 1, HALF = h & 1 (a branch of half a step). A search that runs past code 0
+or 31 stops there, and two clipped searches give 16, so the error is bounded by the balance's
+distance from 16, which the trim keeps within 16 ± 4 at every corner and crossing.
+
+**Done.** DONE rises 37 or 38 clock periods after RSTN rises, by RSTN's phase against CLK (1.875
+µs in `cal`); then SWAP, DET_EN and CMP_CLK fall, the detectors and comparator power down and
+still load the outputs, and the code holds until the next RSTN low.
+
+**Wake.** Each RSTN low starts everything again. From a one-clock pulse after DONE the detectors
+start from off; the first decision comes at least 400 ns after DET_EN rises (`wake`: the second
+calibration ends on the same codes as the first).
+
+**Without the tone.** The calibration needs the 2.4 GHz tone at RFIN while it runs. Without it
+the detectors see only their offset; the searches still end on time (DONE at 37 or 38 periods),
+on a code set by the offset (the logic bench's no-tone cases, `rtl/balun_cal_tb.sv`).
 
 ## Results
 
-The table of the sign-off run named in the README (`build/signoff/balun/spec/table.md`) is the
-datasheet's table of results; it is copied into the README with the run that made it. Rows that
-miss stand in `signoff/pending` with their figures.
+The table of the CI run (`build/signoff/balun/spec/table.md`) is the datasheet's table of results;
+the README copies it with a column for the core. Rows that miss stand in `signoff/pending` with
+their figures: the trim's largest step, 0.1017 dB at ff_hot (0.1025 dB at ff and −40 °C), against
+0.1 dB.
 
 ## Blocks and their figures
 
-Figures from the benches' logs of the sign-off run named in the README (`.ci/run` on a clean
-clone of e523193): `trim` with the core extracted and its off-branch figure on a schematic array;
-`det`, `swap_ac` and `detcmp` on the schematic detector and comparator; at the corners of
-`signoff/balun.limits.toml`.
+From the benches' logs of the CI run: `trim` with the core extracted and its off-branch figure on a
+schematic array; `det`, `swap_ac` and `detcmp` on the schematic detector and comparator; at the
+corners of `signoff/balun.limits.toml`.
 
 | block | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
@@ -70,11 +87,13 @@ together 0.108 mV (budget 0.6 mV); raw, with SWAP low alone, detector pair 7.5 m
 17.4 mV (6.2 mV at its pins), together 19.1 mV. The raw offset moves the two searches apart and
 may clip them, which the mean absorbs; it needs no budget while the balance is centred.
 
-After calibration (`cal`, extracted core): imbalance +0.0020 dB at tt, −0.026 to +0.058 dB over the
-four corners (codes 13 + HALF to 18), and −0.052 to +0.088 dB over 16 fixed-seed mismatch samples
-at tt, in 1.875 µs; the wake after a one-clock RSTN pulse ends on the same codes in 1.885 µs.
-Gains −5.31 to −5.03 dB, phase 174.75 to 175.35° (`cal`, `wake`; the sign-off run named in the
-README).
+After calibration (`cal`, extracted core, the CI run): imbalance +0.0020 dB at tt, −0.026 to
++0.058 dB over the four corners (codes 13 + HALF to 18), and −0.064 to +0.112 dB over 16
+fixed-seed mismatch samples at tt, in 1.875 µs; the wake after a one-clock RSTN pulse ends on the
+same codes in 1.885 µs (`wake`). Gains −5.31 to −5.03 dB, phase 174.75 to 175.35°. The mismatch
+samples draw once per device of the merged netlist where Magic's netlist drew once per finger (the
+same spread, other draws): on Magic's netlist the same seeds gave −0.052 to +0.088 dB (CI on
+8010c42).
 
 Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off and the
 detector pair powered down (ngspice has no periodic noise analysis), compression at 150 mV peak
@@ -95,25 +114,78 @@ meet every row but the trim's step, 0.1020 dB at ss with res and cap low at −4
 85 °C, 0.1017 at ff hot with 1.62 V and 0.1025 at ff cold; span 3.009 to 3.146 dB, balance
 codes 12 to 18 (`signoff/pending`, `crossings_record`).
 
+## Model
+
+`model/balun_model.py` takes its parameters from block runs that the `model` bench makes at the
+corner through the same netlists (the CI run, tt, core extracted): M1's operating point through a
+replica at its measured terminal voltages (gm 40.05 mS, gmb 4.89 mS, gds 2.00 mS, Cgs 61.9 fF,
+Cgd 55.3 fF, transcapacitance 34.2 fF), R1 and C1 from the admittance at OUTN (48.8 Ω, 245 fF),
+R2 and C2 from that at OUTP (48.3 Ω at code 16, 58.5 Ω at code 0, 40.5 Ω at code 31; 255 fF), the
+extracted couplings between G, OUTP and OUTN, the trim map from the `.ac`, h2 from a short
+transient, the detector pair's law from a short run, and `.noise`.
+
+| figure (tt) | model | transistors | note |
+|---|---|---|---|
+| pole of OUTP, paper (7) | 41.0 GHz | | (8) without 1/R2: 28.1 GHz |
+| pole of OUTN, R1·C1 | 13.3 GHz | | paper (28): 10.1 GHz, (30): 14.3 GHz |
+| low-frequency gains, paper (32), (33) | 0.610, −0.616 | | balanced attenuation; the paper's worked example gives 0.625 (`tests/test_model.py`) |
+| gains at 2.4 GHz, paper (6) and factored (22) | −4.31, −4.22 dB | −4.83, −4.77 dB (`.ac`, code 16) | the paper's forms leave out gds, Cgs, Cgd |
+| gains at 2.4 GHz, nodal form | −4.828, −4.769 dB | −4.827, −4.770 dB | rows `model_gain_p_match`, `model_gain_n_match` (R8) |
+| phase at 2.4 GHz, nodal form | 175.50° | 175.51° | row `model_phase_match` |
+| trim span, paper's forms on R2(code) | 3.023 dB | 3.085 dB | |
+| calibrated imbalance | +0.0068 dB (15 + HALF) | +0.0020 dB (15 + HALF, `cal`-like run) | row `model_agreement`: +0.0048 dB |
+| noise figure from 50 Ω | 3.15 dB (equations) | 4.25 dB (`.noise`) | both estimates; ngspice has no periodic noise analysis |
+
+The model's calibrated imbalance runs the two searches on the `.ac` trim map as the logic runs
+them; on the equations' own map it ends on the same code with an error of 0.039 dB. The record
+over 10000 seeded mismatch draws (`make model-records`, `doc/model.md`): σ 0.053 dB, largest
+0.152 dB, none over 1 dB, beside the transistors' 16 samples of the CI run (σ 0.055 dB, largest
+0.112 dB), from which the record takes its spreads with the trim's balance spread of `make
+trim-mismatch`.
+
+## Logic
+
+`rtl/balun_cal.sv`, co-simulated in every whole-IP bench. Its own bench (`rtl/balun_cal_tb.sv`
+around a behavioural balun, `rtl/balun_model.sv`; Icarus 13, the CI run): 166 cases, 24510 checks,
+no failure (balance −3 to 34 codes against offsets up to ±20 codes, random cases, ties, a reset in
+each search and at the swap, wakes after DONE, no tone). Reset test (`rtl/balun_cal_reset_tb.sv`):
+no output unknown after reset with every input unknown before it. Through the kit's OpenROAD flow
+(`flow/`, sky130hd, CLK 50 ns, the CI run): no violation after detailed routing; with a 5 % derate,
+setup and hold slack 28.03 and 0.84 ns at ss (−40 °C, 1.60 V), 35.04 and 0.23 ns at ff (−40 °C,
+1.95 V), each corner timed alone on the routed block with its SPEF. The flow's own `make lvs` fails
+as installed on this machine and is left out.
+
 ## Curves
 
 ![Imbalance against trim code](trim.png)
 
 `doc/trim.png`: imbalance at 2.4 GHz against code at each corner (`trim`, extracted core, HALF
-off), made by `scripts/plots.py` from the sign-off run's folders.
+off; the CI run), made by `scripts/plots.py` (`make plots`).
 
 ![Calibration at tt](cal.png)
 
 `doc/cal.png`: the trim code, SWAP and HALF during the first calibration from power-up and
-during a wake after a one-clock RSTN pulse (`wake`, tt, extracted core), made by
-`scripts/plots.py`.
+during a wake after a one-clock RSTN pulse (`wake`, tt, extracted core, other blocks schematic;
+the CI run), made by `scripts/plots.py`.
+
+![Calibrated imbalance over mismatch, model and transistors](model_draws.png)
+
+`doc/model_draws.png`: calibrated imbalance at tt over 10000 seeded mismatch draws of the
+**model** beside the 16 mismatch samples of `cal` (extracted core; the CI run), made by
+`model/records.py` (`make model-records`, `doc/model.md`).
 
 ![The drawn core](layout.png)
 
 `doc/layout.png`: `balun_core` with its trim array as drawn by `layout/draw_core.py`
 (`make layout-png`): R1's pfet at the top on VDD, R1's strips on OUTN, M1 in the middle, R2M and
 the branches on OUTP with the switch row at the VSS end; 7738 µm², DRC and LVS clean
-(`signoff run signoff/balun_core.toml`).
+(`signoff run signoff/balun_core.toml`, the CI run).
+
+![The calibration logic, routed](flow.png)
+
+`doc/flow.png`: `balun_cal` placed and routed by the kit's OpenROAD flow, made by `flow/plot.py`
+from a `signoff sim` run of the `flow` bench on the same logic (`make flow-png`; 110 × 110 µm
+die).
 
 ![gm/ID of the kit's devices](gmid.png)
 

@@ -257,7 +257,11 @@ mult = n (the kit's mismatch term divides by the square root of l·w·mult), eve
 `cal` at tt gave the same figures (imbalance 0.002 dB, gains −5.036 and −5.034 dB, 175.35°, code
 15 + HALF) in 181 s against 500 s. A first form, one instance with w = n·w_finger and nf = n, left
 the span 0.003 dB low at tt and 0.007 dB at ss_hot, under 3.0 dB there (cause not found); it was
-dropped. The drawn core's own configuration keeps Magic's netlist as signoff extracts it.
+dropped. The drawn core's own configuration keeps Magic's netlist as signoff extracts it. The
+16 mismatch samples of `cal` now draw once per merged device where Magic's netlist drew once per
+finger (the same spread, since the kit's mismatch term divides by the square root of l·w·mult;
+other draws): their imbalance went from −0.052 to +0.088 dB (CI, 8010c42) to −0.064 to +0.112 dB
+(CI, e81ca6c), the model's 10000 draws giving σ 0.053 dB against the samples' 0.055 dB.
 
 **23 ps against 7 ps on the present cells.** `cal` at tt on Magic's netlist (tree 8010c42, run
 outside CI): 7 ps took 1368 s and gave imbalance 0.0093 dB, before trim 0.0606 dB, gains −5.030
