@@ -8,6 +8,8 @@ trim: the RF path at 2.4 GHz at each of the 32 trim codes
 *   trim_onoff.txt      OUTP, OUTN at code 16, detectors off, then on
 *   trim_half.txt       OUTP, OUTN at code 16 with HALF on, detectors off
 *   trim_array.txt      admittance of the trim array alone, all branches off, then all on
+*   trim_core2.txt      admittance at OUTP of a second core with M1 off, all branches off and
+*                       on, each at 2.4 GHz and 10 MHz: the array in place, drawn when extracted
 .include cells/balun_core.spice
 .include cells/balun_trim.spice
 .include cells/balun_bias.spice
@@ -102,6 +104,46 @@ VA28 TA28 0 0
 VA29 TA29 0 0
 VA30 TA30 0 0
 
+* ARRAY IN PLACE
+* a second core, M1 off, OUTP held at the array's bias; its admittance at OUTP minus that at
+* 10 MHz takes the off array's real part along with R2M's and M1's change over frequency
+XCORE2 VDD 0 G2 SB ON2 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30
++ HB balun_core
+VG2 G2 0 0
+VSB SB 0 DC 0.25 AC 1
+VHB HB 0 0
+VB0 TB0 0 0
+VB1 TB1 0 0
+VB2 TB2 0 0
+VB3 TB3 0 0
+VB4 TB4 0 0
+VB5 TB5 0 0
+VB6 TB6 0 0
+VB7 TB7 0 0
+VB8 TB8 0 0
+VB9 TB9 0 0
+VB10 TB10 0 0
+VB11 TB11 0 0
+VB12 TB12 0 0
+VB13 TB13 0 0
+VB14 TB14 0 0
+VB15 TB15 0 0
+VB16 TB16 0 0
+VB17 TB17 0 0
+VB18 TB18 0 0
+VB19 TB19 0 0
+VB20 TB20 0 0
+VB21 TB21 0 0
+VB22 TB22 0 0
+VB23 TB23 0 0
+VB24 TB24 0 0
+VB25 TB25 0 0
+VB26 TB26 0 0
+VB27 TB27 0 0
+VB28 TB28 0 0
+VB29 TB29 0 0
+VB30 TB30 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -184,5 +226,25 @@ ac lin 1 2.4e9 2.4e9
 let yr = real(-i(vsa))
 let yi = imag(-i(vsa))
 wrdata trim_array.txt yr yi
+* ARRAY IN PLACE: ALL OFF, ALL ON, EACH AT 2.4 GHZ AND 10 MHZ
+ac lin 1 2.4e9 2.4e9
+let yr = real(-i(vsb))
+let yi = imag(-i(vsb))
+wrdata trim_core2.txt yr yi
+ac lin 1 1e7 1e7
+let yr = real(-i(vsb))
+let yi = imag(-i(vsb))
+wrdata trim_core2.txt yr yi
+foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  alter vb$j dc = $vddval
+end
+ac lin 1 2.4e9 2.4e9
+let yr = real(-i(vsb))
+let yi = imag(-i(vsb))
+wrdata trim_core2.txt yr yi
+ac lin 1 1e7 1e7
+let yr = real(-i(vsb))
+let yi = imag(-i(vsb))
+wrdata trim_core2.txt yr yi
 .endc
 .end

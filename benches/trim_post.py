@@ -13,6 +13,8 @@
                             code 16 to 17
   array_off_re_pct          real admittance of the array all off, per cent of all on
   array_off_c_ff            its capacitance, all off
+  array_off_core_pct        the same in place, in a second core with M1 off (the drawn array
+                            when the core is extracted); reads high by R2M's and M1's share
 """
 import math
 import os
@@ -29,6 +31,20 @@ def phasors(path):
     vn = d[:, 4] + 1j * d[:, 5]
     vr = d[:, 6] + 1j * d[:, 7]
     return codes, vp, vn, vr
+
+
+def in_place_off_pct(rows):
+    """Off array's real admittance in per cent of all on, from the second core's admittance at
+    OUTP: rows all off at 2.4 GHz and 10 MHz, then all on at both (real, imaginary). The off
+    array conducts nothing at 10 MHz, so its real part at 2.4 GHz is the rise from 10 MHz."""
+    if len(rows) != 4:
+        raise m.MeasureError("trim_core2.txt: want all off and all on, each at 2.4 GHz and 10 MHz")
+    off_rf, off_lf, on_rf = rows[0][1], rows[1][1], rows[2][1]
+    x = off_rf - off_lf
+    on = on_rf - off_rf + x
+    if on <= 0:
+        raise m.MeasureError("trim_core2.txt: the array all on adds no conductance")
+    return 100 * x / on
 
 
 def main():
@@ -69,6 +85,8 @@ def main():
     yoff, yon = y[0, 1] + 1j * y[0, 2], y[1, 1] + 1j * y[1, 2]
     print(f"array_off_re_pct = {100 * yoff.real / yon.real:.3f}")
     print(f"array_off_c_ff = {yoff.imag / (2 * math.pi * 2.4e9) * 1e15:.2f}")
+    rows = m.read_table(os.path.join(run, "trim_core2.txt"), 3)
+    print(f"array_off_core_pct = {in_place_off_pct(rows):.3f}")
     return 0
 
 

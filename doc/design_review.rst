@@ -25,9 +25,11 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - high
      - switches at the VSS end, nfet_01v8_lvt, 12 % share, two fingers on a shared drain; Re(Y)
        of the off array budgeted at 1 %
-     - ``trim`` (``array_off_re_pct``) at four corners and the ``at`` crossings, CI
-     - met as measured: 0.20 to 0.53 %; the deck reads a schematic array, and the extracted
-       switch-node capacitance added by hand gives 1.27 % at ss_hot (pending
+     - ``trim`` (``array_off_re_pct``) at four corners and the ``at`` crossings, CI; the array
+       in place in the extracted core (``array_off_core_pct``, stretch row), CI
+     - met as measured: 0.20 to 0.53 %; the deck reads a schematic array. In place in the
+       extracted core, with R2M's and M1's share: 0.71 to 1.41 % (``signoff sim``, four corners),
+       about 1.1 % at ss_hot for the array alone; by hand, 1.27 % (pending
        ``trim_off_branch_drawn``)
    * - R2
      - corner drift uses up the trim's window

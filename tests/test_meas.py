@@ -136,3 +136,15 @@ def test_search_end_refuses_bad_input():
         m.search_end(16, 1.8, 1.8, swapped=False)      # bit 0 not on trial
     with pytest.raises(m.MeasureError):
         m.search_end(17, 0.9, 1.8, swapped=False)      # Q undecided
+
+
+def test_in_place_off_pct_known_answer_and_garbled():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+    import trim_post
+    # rest of OUTP 16 mS at 10 MHz, 16.05 mS at 2.4 GHz off (array 50 uS), 24 mS on
+    rows = [[2.4e9, 16.05e-3, 1e-3], [1e7, 16.0e-3, 1e-5], [2.4e9, 24.0e-3, 1e-3], [1e7, 24.0e-3, 1e-5]]
+    assert trim_post.in_place_off_pct(rows) == pytest.approx(100 * 0.05 / 8.0)
+    with pytest.raises(m.MeasureError):
+        trim_post.in_place_off_pct(rows[:3])
+    with pytest.raises(m.MeasureError):
+        trim_post.in_place_off_pct([rows[0], rows[1], [2.4e9, 15.0e-3, 0], rows[3]])

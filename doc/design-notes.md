@@ -273,6 +273,19 @@ merged netlist, the planted `layout_mm_gate_via` never reached sign-off's LVS: `
 matched the faulty layout first and refused it, and a failed build is no catch (CI on a clean
 clone of b4fdd3a). Fix: `make -f layout/layout.mk gds` draws alone, and the fault builds with it.
 
+**The trim deck measured the off array on a schematic.** `trim_off_branch` reads a schematic
+`balun_trim` beside the core, since the extracted core is flat and its array cannot be taken
+alone. An estimate in place: a second core in the deck with M1 off and OUTP held at 0.25 V, whose
+real admittance at OUTP rises from 10 MHz to 2.4 GHz by the off array's share and by R2M's and
+M1's. On the schematic core (`signoff sim --schematic`, tt, ss_cold, ss_hot, ff_hot) it read
+0.522, 0.688, 0.838 and 0.362 % against the array alone's 0.335, 0.440, 0.532 and 0.236 %: 0.13
+to 0.31 points high. On the extracted core: 0.947, 1.177, 1.410 and 0.714 %, so about 0.59 to
+1.10 % for the drawn array alone, over 1 % at ss_hot, as the extracted switch-node capacitance
+added by hand had given (1.27 %). The figure is now printed in CI (stretch row
+`trim_off_branch_in_place`); `trim_off_branch_drawn` stays open. Likely cause: the switch nodes'
+wiring to the resistor heads, 0.59 fF each, on ~1.3 fF of junction; Re(Y) of an off branch goes as
+the square of that capacitance. Not yet attempted.
+
 ## ngspice practice in the benches
 
 - Windows of a transient are cut by index vectors computed first and read through `$&`
