@@ -82,7 +82,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - factored and corrected expanded forms agree, the erratum's sum far off (tests); the
        paper's forms read the gains ~0.5 dB high (they leave out gds); the model's nodal form
        with gds, Cgs, Cgd, M1's transcapacitance and the extracted couplings: −0.0003 and +0.0006 dB,
-       −0.001° at tt (CI, e81ca6c)
+       −0.001° at tt (CI, da63d89)
    * - R9
      - wiring resistance unseen by capacitance-only extraction
      - medium

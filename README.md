@@ -33,7 +33,7 @@ Ports of the IP (`cells/balun_top.spice`): VDD VSS RFIN OUTP OUTN CLK RSTN DONE.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit e81ca6c (`signoff run signoff/balun.toml`, 2026-12-26,
+From `.ci/run` on a clean clone of commit da63d89 (`signoff run signoff/balun.toml`, 2026-12-26,
 nothing else running), copied from `build/signoff/balun/spec/table.md`, with a column added here
 that says what the core was in the row's bench: **extracted** (the drawn `balun_core` through
 Magic's capacitance extraction, each device's fingers merged, in `trim`, `cal`, `wake`, `lin`,
@@ -77,6 +77,7 @@ is SIGNOFF OPEN for both configurations, which is not a sign-off.
 | Phase OUTN against OUTP at 2.4 GHz, code nearest balance (.ac of the RF path) | at least 170, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.67 | met on the schematic | extracted |
 | Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.37 | met on the schematic | extracted |
 | Real admittance of the trim array with every branch off, per cent of all on (R1) | at most 1 | 0.532 | % | ss_hot | 0.236 | 0.532 | met on the schematic | extracted |
+| Reported: real admittance of the off trim array in place in the extracted core, per cent of all on, with R2M's and M1's share | at most 1 | 1.41 | % | ss_hot | 0.714 | 1.41 | missed on the schematic (stretch) | extracted |
 | Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | 0.0024 | dB | ss_cold | -0.0002 | 0.0024 | met on the schematic | extracted |
 | Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 221.7 | ns | ss_cold | 110.72 | 221.7 | met on the schematic | schematic (no core) |
 | Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 85.2 | ns | ss_hot | 52.5 | 85.2 | met on the schematic | schematic (no core) |
@@ -160,28 +161,28 @@ records outside CI, each written to `doc/` by its generator, failures too: `make
 
 ## CI time
 
-`.ci/run` is the whole CI. On a clean clone of e81ca6c, with nothing else running on this
+`.ci/run` is the whole CI. On a clean clone of da63d89, with nothing else running on this
 machine's 8 cores, it took **24 minutes** (2026-12-26); on 8010c42 it took 43 minutes (2602 s),
 and on e523193, with nothing else running, 39 minutes (2392 s). Bench by bench, from the run
 folders (`scripts/ci_times.py`; run by run in `doc/ci-times.md`):
 
-| bench | runs | before, 8010c42: CPU s | longest run s | after, e81ca6c: CPU s | longest run s |
+| bench | runs | before, 8010c42: CPU s | longest run s | after, da63d89: CPU s | longest run s |
 |---|---|---|---|---|---|
-| cal | 20 | 11161 | 630 | 4308 | 232 |
-| detcmp | 30 | 3404 | 121 | 3506 | 120 |
-| wake | 4 | 3745 | 979 | 1233 | 325 |
-| det | 4 | 811 | 206 | 730 | 189 |
-| cmp | 4 | 401 | 102 | 390 | 99 |
-| model | 1 | — | — | 236 | 236 |
-| flow | 1 | — | — | 160 | 160 |
-| trim | 9 | 96 | 17 | 22 | 4 |
-| lin | 1 | 49 | 49 | 11 | 11 |
-| swap_ac | 34 | 14 | 1 | 9 | 0 |
-| startup | 8 | 16 | 3 | 5 | 1 |
+| cal | 20 | 11161 | 630 | 3898 | 210 |
+| detcmp | 30 | 3404 | 121 | 3429 | 123 |
+| wake | 4 | 3745 | 979 | 1397 | 355 |
+| det | 4 | 811 | 206 | 856 | 221 |
+| cmp | 4 | 401 | 102 | 419 | 111 |
+| model | 1 | — | — | 254 | 254 |
+| flow | 1 | — | — | 163 | 163 |
+| trim | 9 | 96 | 17 | 37 | 7 |
+| lin | 1 | 49 | 49 | 13 | 13 |
+| swap_ac | 34 | 14 | 1 | 12 | 0 |
+| startup | 8 | 16 | 3 | 6 | 1 |
 | bias | 4 | 23 | 7 | 4 | 1 |
-| noise | 4 | 4 | 1 | 2 | 1 |
-| logic | 1 | — | — | 0 | 0 |
-| all, wall from the first run to the last: 2526 s before, 1380 s after | 122, 125 | 19724 | | 10617 | |
+| noise | 4 | 4 | 1 | 3 | 1 |
+| logic | 1 | — | — | 1 | 1 |
+| all, wall from the first run to the last: 2526 s before, 1364 s after | 122, 125 | 19724 | | 10491 | |
 
 The whole-IP benches took most of it on Magic's netlist of the core, which writes each finger as a
 transistor (331 against 35 drawn devices); they now simulate the same netlist with each device's

@@ -1,151 +1,151 @@
 # Where CI spends its time
 
-The tables are the output of `python3 scripts/ci_times.py FOLDER --runs` on the run folders of two `.ci/run` runs on clean clones on this machine's 8 cores: before, commit 8010c42 (43 minutes in all, 2602 s); after, commit e81ca6c (24 minutes, nothing else running). Times from the folders' file times: a run starts when signoff writes its cells.spice and ends with its newest file. CPU seconds assume one thread a run; `flow` runs two, and its figure is its wall time. Seconds are counted from the first bench run of `signoff run signoff/balun.toml`; building, the tests and `signoff/balun_core.toml` (about a minute together) are outside them. Between the two, the whole-IP benches moved from Magic's netlist of the core to the same netlist with each device's fingers merged (`scripts/merge_fingers.py`), and the model, logic and flow benches were added; no sample, corner or row was removed.
+The tables are the output of `python3 scripts/ci_times.py FOLDER --runs` on the run folders of two `.ci/run` runs on clean clones on this machine's 8 cores: before, commit 8010c42 (43 minutes in all, 2602 s); after, commit da63d89 (24 minutes, nothing else running). Times from the folders' file times: a run starts when signoff writes its cells.spice and ends with its newest file. CPU seconds assume one thread a run; `flow` runs two, and its figure is its wall time. Seconds are counted from the first bench run of `signoff run signoff/balun.toml`; building, the tests and `signoff/balun_core.toml` (about a minute together) are outside them. Between the two, the whole-IP benches moved from Magic's netlist of the core to the same netlist with each device's fingers merged (`scripts/merge_fingers.py`), and the model, logic and flow benches were added; no sample, corner or row was removed.
 
-## After (e81ca6c)
+## After (da63d89)
 
 | bench | runs | CPU s | longest run s | from s | to s |
 |---|---|---|---|---|---|
-| cal | 20 | 4308 | 232 (ff_hot) | 0 | 638 |
-| detcmp | 30 | 3506 | 120 (tt_sample_18) | 826 | 1380 |
-| wake | 4 | 1233 | 325 (tt) | 453 | 914 |
-| det | 4 | 730 | 189 (ss_hot) | 635 | 867 |
-| cmp | 4 | 390 | 99 (ff_hot) | 782 | 916 |
-| model | 1 | 236 | 236 (tt) | 449 | 685 |
-| flow | 1 | 160 | 160 (tt) | 450 | 611 |
-| trim | 9 | 22 | 4 (ff_hot_temp_-40) | 441 | 785 |
-| lin | 1 | 11 | 11 (tt) | 445 | 456 |
-| swap_ac | 34 | 9 | 0 (tt_sample_24) | 1266 | 1272 |
-| startup | 8 | 5 | 1 (ff_hot_tramp_1e-06) | 447 | 450 |
-| bias | 4 | 4 | 1 (ss_cold) | 772 | 776 |
-| noise | 4 | 2 | 1 (ff_hot) | 446 | 447 |
-| logic | 1 | 0 | 0 (tt) | 450 | 450 |
-| all | 125 | 10617 | | 0 | 1380 |
-    cal        ss_cold                      start      0 s  took    222 s
-    cal        ff_hot                       start      0 s  took    232 s
-    cal        ss_hot                       start      0 s  took    227 s
-    cal        tt                           start      0 s  took    222 s
-    cal        tt_sample_1                  start      0 s  took    226 s
-    cal        tt_sample_2                  start      0 s  took    226 s
-    cal        tt_sample_3                  start      0 s  took    228 s
-    cal        tt_sample_4                  start      0 s  took    223 s
-    cal        tt_sample_5                  start    222 s  took    214 s
-    cal        tt_sample_6                  start    222 s  took    217 s
-    cal        tt_sample_7                  start    223 s  took    217 s
-    cal        tt_sample_8                  start    226 s  took    214 s
-    cal        tt_sample_9                  start    226 s  took    202 s
-    cal        tt_sample_10                 start    227 s  took    216 s
-    cal        tt_sample_11                 start    228 s  took    215 s
-    cal        tt_sample_12                 start    232 s  took    221 s
-    cal        tt_sample_13                 start    429 s  took    190 s
-    cal        tt_sample_14                 start    436 s  took    199 s
-    cal        tt_sample_15                 start    439 s  took    199 s
-    cal        tt_sample_16                 start    440 s  took    197 s
-    trim       tt                           start    441 s  took      2 s
-    trim       ss_cold                      start    443 s  took      2 s
-    trim       ss_hot                       start    443 s  took      3 s
-    trim       ff_hot                       start    444 s  took      2 s
-    lin        tt                           start    445 s  took     11 s
-    noise      tt                           start    446 s  took      1 s
-    noise      ss_cold                      start    446 s  took      1 s
-    noise      ss_hot                       start    446 s  took      1 s
-    noise      ff_hot                       start    446 s  took      1 s
-    startup    tt_tramp_1e-06               start    447 s  took      1 s
-    startup    tt_tramp_0.0001              start    447 s  took      1 s
-    startup    ss_cold_tramp_1e-06          start    448 s  took      1 s
-    startup    ss_cold_tramp_0.0001         start    448 s  took      0 s
-    startup    ss_hot_tramp_1e-06           start    448 s  took      1 s
-    startup    ss_hot_tramp_0.0001          start    448 s  took      1 s
-    startup    ff_hot_tramp_1e-06           start    449 s  took      1 s
-    startup    ff_hot_tramp_0.0001          start    449 s  took      0 s
-    model      tt                           start    449 s  took    236 s
-    logic      tt                           start    450 s  took      0 s
-    flow       tt                           start    450 s  took    160 s
-    wake       tt                           start    453 s  took    325 s
-    wake       ss_cold                      start    456 s  took    316 s
-    wake       ss_hot                       start    611 s  took    298 s
-    wake       ff_hot                       start    619 s  took    294 s
-    det        tt                           start    635 s  took    182 s
-    det        ss_cold                      start    637 s  took    178 s
-    det        ss_hot                       start    638 s  took    189 s
-    det        ff_hot                       start    685 s  took    182 s
-    bias       tt                           start    772 s  took      1 s
-    bias       ss_cold                      start    773 s  took      1 s
-    bias       ss_hot                       start    774 s  took      1 s
-    bias       ff_hot                       start    775 s  took      1 s
-    trim       ss_hot_vdd_1.62              start    776 s  took      2 s
-    trim       ss_hot_vdd_1.98              start    778 s  took      2 s
-    trim       ff_hot_vdd_1.62              start    778 s  took      2 s
-    trim       ff_hot_vdd_1.98              start    780 s  took      2 s
-    trim       ff_hot_temp_-40              start    780 s  took      4 s
-    cmp        tt                           start    782 s  took     97 s
-    cmp        ss_cold                      start    785 s  took     96 s
-    cmp        ss_hot                       start    815 s  took     98 s
-    cmp        ff_hot                       start    817 s  took     99 s
-    detcmp     tt_sample_1                  start    826 s  took    112 s
-    detcmp     tt_sample_2                  start    867 s  took    115 s
-    detcmp     tt_sample_3                  start    880 s  took    117 s
-    detcmp     tt_sample_4                  start    880 s  took    117 s
-    detcmp     tt_sample_5                  start    908 s  took    113 s
-    detcmp     tt_sample_6                  start    913 s  took    116 s
-    detcmp     tt_sample_7                  start    914 s  took    118 s
-    detcmp     tt_sample_8                  start    916 s  took    115 s
-    detcmp     tt_sample_9                  start    939 s  took    117 s
-    detcmp     tt_sample_10                 start    982 s  took    118 s
-    detcmp     tt_sample_11                 start    997 s  took    116 s
-    detcmp     tt_sample_12                 start    997 s  took    113 s
-    detcmp     tt_sample_13                 start   1022 s  took    118 s
-    detcmp     tt_sample_14                 start   1030 s  took    116 s
-    detcmp     tt_sample_15                 start   1032 s  took    119 s
-    detcmp     tt_sample_16                 start   1032 s  took    119 s
-    detcmp     tt_sample_17                 start   1056 s  took    116 s
-    detcmp     tt_sample_18                 start   1100 s  took    120 s
-    detcmp     tt_sample_19                 start   1111 s  took    117 s
-    detcmp     tt_sample_20                 start   1113 s  took    118 s
-    detcmp     tt_sample_21                 start   1140 s  took    116 s
-    detcmp     tt_sample_22                 start   1145 s  took    115 s
-    detcmp     tt_sample_23                 start   1150 s  took    116 s
-    detcmp     tt_sample_24                 start   1151 s  took    117 s
-    detcmp     tt_sample_25                 start   1172 s  took    118 s
-    detcmp     tt_sample_26                 start   1220 s  took    117 s
-    detcmp     tt_sample_27                 start   1228 s  took    119 s
-    detcmp     tt_sample_28                 start   1231 s  took    116 s
-    detcmp     tt_sample_29                 start   1257 s  took    120 s
-    detcmp     tt_sample_30                 start   1261 s  took    119 s
-    swap_ac    tt                           start   1266 s  took      0 s
-    swap_ac    ss_cold                      start   1267 s  took      0 s
-    swap_ac    ss_hot                       start   1267 s  took      0 s
-    swap_ac    ff_hot                       start   1267 s  took      0 s
-    swap_ac    tt_sample_1                  start   1268 s  took      0 s
-    swap_ac    tt_sample_2                  start   1268 s  took      0 s
-    swap_ac    tt_sample_3                  start   1268 s  took      0 s
-    swap_ac    tt_sample_4                  start   1268 s  took      0 s
-    swap_ac    tt_sample_5                  start   1268 s  took      0 s
-    swap_ac    tt_sample_6                  start   1268 s  took      0 s
-    swap_ac    tt_sample_7                  start   1268 s  took      0 s
-    swap_ac    tt_sample_8                  start   1269 s  took      0 s
-    swap_ac    tt_sample_9                  start   1269 s  took      0 s
-    swap_ac    tt_sample_10                 start   1269 s  took      0 s
-    swap_ac    tt_sample_11                 start   1269 s  took      0 s
-    swap_ac    tt_sample_12                 start   1269 s  took      0 s
-    swap_ac    tt_sample_13                 start   1269 s  took      0 s
-    swap_ac    tt_sample_14                 start   1269 s  took      0 s
-    swap_ac    tt_sample_15                 start   1270 s  took      0 s
-    swap_ac    tt_sample_16                 start   1270 s  took      0 s
-    swap_ac    tt_sample_17                 start   1270 s  took      0 s
-    swap_ac    tt_sample_18                 start   1270 s  took      0 s
-    swap_ac    tt_sample_19                 start   1270 s  took      0 s
-    swap_ac    tt_sample_20                 start   1270 s  took      0 s
-    swap_ac    tt_sample_21                 start   1270 s  took      0 s
-    swap_ac    tt_sample_22                 start   1271 s  took      0 s
-    swap_ac    tt_sample_23                 start   1271 s  took      0 s
-    swap_ac    tt_sample_24                 start   1271 s  took      0 s
-    swap_ac    tt_sample_25                 start   1271 s  took      0 s
-    swap_ac    tt_sample_26                 start   1271 s  took      0 s
-    swap_ac    tt_sample_27                 start   1271 s  took      0 s
-    swap_ac    tt_sample_28                 start   1272 s  took      0 s
-    swap_ac    tt_sample_29                 start   1272 s  took      0 s
-    swap_ac    tt_sample_30                 start   1272 s  took      0 s
+| cal | 20 | 3898 | 210 (tt_sample_7) | 0 | 584 |
+| detcmp | 30 | 3429 | 123 (tt_sample_3) | 802 | 1364 |
+| wake | 4 | 1397 | 355 (ss_cold) | 403 | 924 |
+| det | 4 | 856 | 221 (tt) | 579 | 857 |
+| cmp | 4 | 419 | 111 (ff_hot) | 770 | 911 |
+| model | 1 | 254 | 254 (tt) | 402 | 656 |
+| flow | 1 | 163 | 163 (tt) | 403 | 566 |
+| trim | 9 | 37 | 7 (ff_hot_temp_-40) | 394 | 775 |
+| lin | 1 | 13 | 13 (tt) | 398 | 411 |
+| swap_ac | 34 | 12 | 0 (tt_sample_2) | 1251 | 1263 |
+| startup | 8 | 6 | 1 (ss_hot_tramp_1e-06) | 400 | 402 |
+| bias | 4 | 4 | 1 (ss_cold) | 752 | 757 |
+| noise | 4 | 3 | 1 (ff_hot) | 399 | 401 |
+| logic | 1 | 1 | 1 (tt) | 402 | 403 |
+| all | 125 | 10491 | | 0 | 1364 |
+    cal        ff_hot                       start      0 s  took    187 s
+    cal        tt_sample_2                  start      0 s  took    183 s
+    cal        tt_sample_3                  start      0 s  took    184 s
+    cal        tt_sample_4                  start      0 s  took    187 s
+    cal        ss_cold                      start      0 s  took    184 s
+    cal        tt                           start      0 s  took    183 s
+    cal        tt_sample_1                  start      0 s  took    187 s
+    cal        ss_hot                       start      0 s  took    187 s
+    cal        tt_sample_5                  start    183 s  took    196 s
+    cal        tt_sample_6                  start    183 s  took    201 s
+    cal        tt_sample_7                  start    184 s  took    210 s
+    cal        tt_sample_8                  start    184 s  took    199 s
+    cal        tt_sample_9                  start    187 s  took    209 s
+    cal        tt_sample_10                 start    187 s  took    197 s
+    cal        tt_sample_11                 start    187 s  took    208 s
+    cal        tt_sample_12                 start    187 s  took    209 s
+    cal        tt_sample_13                 start    379 s  took    194 s
+    cal        tt_sample_14                 start    383 s  took    199 s
+    cal        tt_sample_15                 start    384 s  took    200 s
+    cal        tt_sample_16                 start    385 s  took    194 s
+    trim       tt                           start    394 s  took      4 s
+    trim       ss_cold                      start    395 s  took      4 s
+    trim       ss_hot                       start    395 s  took      4 s
+    trim       ff_hot                       start    396 s  took      3 s
+    lin        tt                           start    398 s  took     13 s
+    noise      tt                           start    399 s  took      1 s
+    noise      ss_cold                      start    399 s  took      1 s
+    noise      ss_hot                       start    399 s  took      1 s
+    noise      ff_hot                       start    400 s  took      1 s
+    startup    tt_tramp_1e-06               start    400 s  took      1 s
+    startup    tt_tramp_0.0001              start    400 s  took      1 s
+    startup    ss_cold_tramp_1e-06          start    401 s  took      1 s
+    startup    ss_cold_tramp_0.0001         start    401 s  took      1 s
+    startup    ss_hot_tramp_1e-06           start    401 s  took      1 s
+    startup    ss_hot_tramp_0.0001          start    401 s  took      1 s
+    startup    ff_hot_tramp_1e-06           start    402 s  took      1 s
+    startup    ff_hot_tramp_0.0001          start    402 s  took      1 s
+    model      tt                           start    402 s  took    254 s
+    logic      tt                           start    402 s  took      1 s
+    flow       tt                           start    403 s  took    163 s
+    wake       tt                           start    403 s  took    349 s
+    wake       ss_cold                      start    411 s  took    355 s
+    wake       ss_hot                       start    566 s  took    342 s
+    wake       ff_hot                       start    573 s  took    351 s
+    det        tt                           start    579 s  took    221 s
+    det        ss_cold                      start    583 s  took    217 s
+    det        ss_hot                       start    584 s  took    217 s
+    det        ff_hot                       start    656 s  took    202 s
+    bias       tt                           start    752 s  took      1 s
+    bias       ss_cold                      start    753 s  took      1 s
+    bias       ss_hot                       start    755 s  took      1 s
+    bias       ff_hot                       start    756 s  took      1 s
+    trim       ss_hot_vdd_1.62              start    757 s  took      3 s
+    trim       ss_hot_vdd_1.98              start    760 s  took      4 s
+    trim       ff_hot_vdd_1.62              start    764 s  took      4 s
+    trim       ff_hot_vdd_1.98              start    766 s  took      4 s
+    trim       ff_hot_temp_-40              start    768 s  took      7 s
+    cmp        tt                           start    770 s  took    102 s
+    cmp        ss_cold                      start    775 s  took    102 s
+    cmp        ss_hot                       start    799 s  took    104 s
+    cmp        ff_hot                       start    800 s  took    111 s
+    detcmp     tt_sample_1                  start    802 s  took    119 s
+    detcmp     tt_sample_2                  start    857 s  took    119 s
+    detcmp     tt_sample_3                  start    872 s  took    123 s
+    detcmp     tt_sample_4                  start    877 s  took    123 s
+    detcmp     tt_sample_5                  start    903 s  took    117 s
+    detcmp     tt_sample_6                  start    907 s  took    120 s
+    detcmp     tt_sample_7                  start    911 s  took    118 s
+    detcmp     tt_sample_8                  start    920 s  took    117 s
+    detcmp     tt_sample_9                  start    924 s  took    115 s
+    detcmp     tt_sample_10                 start    977 s  took    107 s
+    detcmp     tt_sample_11                 start    995 s  took    109 s
+    detcmp     tt_sample_12                 start   1000 s  took    110 s
+    detcmp     tt_sample_13                 start   1021 s  took    103 s
+    detcmp     tt_sample_14                 start   1027 s  took    106 s
+    detcmp     tt_sample_15                 start   1029 s  took    103 s
+    detcmp     tt_sample_16                 start   1038 s  took    104 s
+    detcmp     tt_sample_17                 start   1039 s  took    105 s
+    detcmp     tt_sample_18                 start   1084 s  took    112 s
+    detcmp     tt_sample_19                 start   1104 s  took    115 s
+    detcmp     tt_sample_20                 start   1110 s  took    115 s
+    detcmp     tt_sample_21                 start   1123 s  took    118 s
+    detcmp     tt_sample_22                 start   1132 s  took    116 s
+    detcmp     tt_sample_23                 start   1133 s  took    118 s
+    detcmp     tt_sample_24                 start   1142 s  took    119 s
+    detcmp     tt_sample_25                 start   1144 s  took    119 s
+    detcmp     tt_sample_26                 start   1196 s  took    118 s
+    detcmp     tt_sample_27                 start   1219 s  took    114 s
+    detcmp     tt_sample_28                 start   1225 s  took    118 s
+    detcmp     tt_sample_29                 start   1242 s  took    115 s
+    detcmp     tt_sample_30                 start   1249 s  took    115 s
+    swap_ac    tt                           start   1251 s  took      0 s
+    swap_ac    ss_cold                      start   1251 s  took      0 s
+    swap_ac    ss_hot                       start   1252 s  took      0 s
+    swap_ac    ff_hot                       start   1252 s  took      0 s
+    swap_ac    tt_sample_1                  start   1252 s  took      0 s
+    swap_ac    tt_sample_2                  start   1253 s  took      0 s
+    swap_ac    tt_sample_3                  start   1253 s  took      0 s
+    swap_ac    tt_sample_4                  start   1254 s  took      0 s
+    swap_ac    tt_sample_5                  start   1254 s  took      0 s
+    swap_ac    tt_sample_6                  start   1255 s  took      0 s
+    swap_ac    tt_sample_7                  start   1255 s  took      0 s
+    swap_ac    tt_sample_8                  start   1255 s  took      0 s
+    swap_ac    tt_sample_9                  start   1256 s  took      0 s
+    swap_ac    tt_sample_10                 start   1256 s  took      0 s
+    swap_ac    tt_sample_11                 start   1257 s  took      0 s
+    swap_ac    tt_sample_12                 start   1257 s  took      0 s
+    swap_ac    tt_sample_13                 start   1257 s  took      0 s
+    swap_ac    tt_sample_14                 start   1258 s  took      0 s
+    swap_ac    tt_sample_15                 start   1258 s  took      0 s
+    swap_ac    tt_sample_16                 start   1259 s  took      0 s
+    swap_ac    tt_sample_17                 start   1259 s  took      0 s
+    swap_ac    tt_sample_18                 start   1259 s  took      0 s
+    swap_ac    tt_sample_19                 start   1260 s  took      0 s
+    swap_ac    tt_sample_20                 start   1260 s  took      0 s
+    swap_ac    tt_sample_21                 start   1260 s  took      0 s
+    swap_ac    tt_sample_22                 start   1261 s  took      0 s
+    swap_ac    tt_sample_23                 start   1261 s  took      0 s
+    swap_ac    tt_sample_24                 start   1261 s  took      0 s
+    swap_ac    tt_sample_25                 start   1261 s  took      0 s
+    swap_ac    tt_sample_26                 start   1262 s  took      0 s
+    swap_ac    tt_sample_27                 start   1262 s  took      0 s
+    swap_ac    tt_sample_28                 start   1262 s  took      0 s
+    swap_ac    tt_sample_29                 start   1262 s  took      0 s
+    swap_ac    tt_sample_30                 start   1262 s  took      0 s
 
 ## Before (8010c42)
 

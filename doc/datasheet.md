@@ -6,7 +6,7 @@ Self-calibrating 2.4 GHz common-source/drain active balun, SKY130 (sky130A), 1.6
 each device's fingers merged into one instance, `scripts/merge_fingers.py`), **schematic** for the
 other blocks (hand-written cells with junction areas and estimated wire loads; kit models, ngspice
 45, the logic co-simulated through d_cosim), or **model** (`model/balun_model.py`). Each figure
-names the run that made it; "the CI run" is `.ci/run` on a clean clone of e81ca6c (2026-12-26),
+names the run that made it; "the CI run" is `.ci/run` on a clean clone of da63d89 (2026-12-26),
 whose table the README copies.
 
 ## Pins
@@ -56,7 +56,9 @@ The table of the CI run (`build/signoff/balun/spec/table.md`, copied with a colu
 the core was in the row's bench; signoff's status column says "on the schematic" for every
 simulated row of this configuration). Rows that miss stand in `signoff/pending` with their
 figures: the trim's largest step, 0.1017 dB at ff_hot (0.1025 dB at ff and −40 °C), against 0.1
-dB. Stretch rows gate nothing.
+dB. Stretch rows gate nothing; one of them, the off trim array in place in the extracted core,
+reads 1.41 % at ss_hot with R2M's and M1's share, about 1.1 % for the drawn array alone against
+the 1 % that the schematic array meets (`trim_off_branch_drawn` in `signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -90,6 +92,7 @@ dB. Stretch rows gate nothing.
 | Phase OUTN against OUTP at 2.4 GHz, code nearest balance (.ac of the RF path) | at least 170, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.67 | met on the schematic | extracted |
 | Phase at the slow corners, schematic, with room for the layout's capacitance | at least 172, at most 190 | 175.01 | deg | ss_hot | 175.01 | 175.37 | met on the schematic | extracted |
 | Real admittance of the trim array with every branch off, per cent of all on (R1) | at most 1 | 0.532 | % | ss_hot | 0.236 | 0.532 | met on the schematic | extracted |
+| Reported: real admittance of the off trim array in place in the extracted core, per cent of all on, with R2M's and M1's share | at most 1 | 1.41 | % | ss_hot | 0.714 | 1.41 | missed on the schematic (stretch) | extracted |
 | Imbalance change when the detectors power down (small signal, code 16) | at least -0.02, at most 0.02 | 0.0024 | dB | ss_cold | -0.0002 | 0.0024 | met on the schematic | extracted |
 | Detector pair settled to 1 % of a 1.5 dB step, from DET_EN rising with the pair off | at most 400 | 221.7 | ns | ss_cold | 110.72 | 221.7 | met on the schematic | schematic (no core) |
 | Detector pair settled to 1 % after a 1.5 dB amplitude step, rising and falling (R11) | at most 200 | 85.2 | ns | ss_hot | 52.5 | 85.2 | met on the schematic | schematic (no core) |
