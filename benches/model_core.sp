@@ -1,10 +1,11 @@
 model_core: small-signal figures of the RF path for the model (model/bench.py), 2.4 GHz
-* Holds what benches/trim.sp holds (balun_core with balun_trim, balun_bias, the detector pair
+* FIXTURE
+* what benches/trim.sp holds (balun_core with balun_trim, balun_bias, the detector pair
 * powered down, the mixer loads, the routes of balun_top) with three test fixtures that are
 * open in every run but their own, and four replicas of M1 (m1_replica.spice, which
 * model/bench.py types out from M1's devices in the netlist under test) at M1's own terminal
 * voltages: the extracted core renumbers its devices, so M1's gm cannot be read in place.
-* WRITES (one row a code, appended)
+* WRITTEN (one row a code, appended)
 *   model_op.txt     code, core current, V(G), V(OUTN), V(OUTP)
 *   model_rf.txt     code, OUTP, OUTN, RFIN, G phasors (RFIN's source AC 1), replica currents:
 *                    drain and source under gate drive, drain under bulk drive, drain and

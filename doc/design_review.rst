@@ -111,7 +111,7 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - high
      - swap-and-average: crossbar in ``balun_det``, search B with SWAP high and Q inverted
      - ``detcmp`` both states, 30 seeds; ``cal`` over 16 seeds (``imbalance_mismatch``), CI
-     - ``imbalance_mismatch`` met: 16 samples −0.052 to +0.088 dB (was 9 of 16 outside 1.0 dB); raw offsets spread the two searches up to 31 codes apart (samples 5, 8, 11, 14, 15, 16 clip both, ending on 16)
+     - ``imbalance_mismatch`` met: 16 samples −0.064 to +0.112 dB (CI, da63d89, the merged netlist; −0.052 to +0.088 dB on Magic's netlist, CI, 8010c42; was 9 of 16 outside 1.0 dB); raw offsets spread the two searches up to 31 codes apart (samples 2, 6, 7, 8, 11, 12, 13, 16 clip both, ending on 16)
    * - R13
      - the trim's window does not hold at the crossings (measured)
      - high
@@ -141,13 +141,15 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
        raw offsets reported, since the overrun is bounded by the balance's centring, not by
        their size
      - ``detcmp``, ``trim`` at four corners and crossings, CI; review case ``overrun``
-     - residual 0.108 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run six samples clip both searches and end on 16 with |imbalance| ≤ 0.088 dB, inside the plan's bound (|x − 16| + ½ step ≈ 0.1 dB with x near 15.5); review case ``overrun``: +8.05 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
+     - residual 0.108 mV σ; balance codes 13 to 18 at the corners and ``at`` crossings; in the mismatch run (CI, da63d89) eight samples clip both searches and end on 16 with |imbalance| ≤ 0.112 dB: their balance lies within 1.13 codes of 16, and the error is that distance, inside the plan's bound |x − 16| + ½ step; review case ``overrun``: +8.05 mV (≈ 21 codes) planted at the comparator's INP in a test copy: A ends on 0 and B on 31 as planned, code 16, +0.0519 dB against +0.057 planned
    * - R16
      - the swap-average leaves a second-order error of one sign
      - medium
-     - carried in the error budget (0.09 dB at D = 15); the model comes next
-     - review cases ``offset_p12`` and ``offset_m12``; the model's sweep comes with the model
-     - review cases: ±4.60 mV (≈ ±12 codes) planted at the comparator's INP in test copies: A and B end on 0 and 29 (+) and on 28 and 0 (−) against 2 and 26 planned, so the offset read 13 to 14 codes; they end on 15 (−0.047 dB) and 14 + HALF (−0.097 dB) against 14 + HALF and −0.091 dB planned with the 0.004·D² curvature; the model's sweep comes with the model
+     - carried in the error budget (0.09 dB at D = 15) and in the model (the detectors' law on
+       the trim map's amplitudes at both searches' ends)
+     - review cases ``offset_p12`` and ``offset_m12``; the model with the same offsets at the
+       comparator's pins (``make model-records``, ``doc/model.md``)
+     - review cases: ±4.60 mV (≈ ±12 codes) planted at the comparator's INP in test copies: A and B end on 0 and 29 (+) and on 28 and 0 (−) against 2 and 26 planned, so the offset read 13 to 14 codes; they end on 15 (−0.047 dB) and 14 + HALF (−0.097 dB) against 14 + HALF and −0.091 dB planned with the 0.004·D² curvature; the **model** (the CI run on da63d89, small signal): 0 and 28, 28 and 0, both 14 + HALF, −0.0925 dB; with +8.05 mV (case ``overrun``) 0 and 31, code 16, +0.0574 dB against the transistors' +0.0519 dB
    * - R17
      - the crossbar's switches are in series with the 2.4 GHz path
      - medium

@@ -14,7 +14,7 @@ build/layout/balun_core.gds: layout/draw_core.py cells/balun_core.spice cells/ba
 	mv $@.tmp $@
 
 # Magic's extraction (signoff extract), each device's fingers then merged into one instance with
-# nf = n: the netlist that signoff/balun.toml simulates, 2.5 times faster in cal
+# m = n: the netlist that signoff/balun.toml simulates, 2.8 times faster in cal
 build/extracted/balun_core.merged.spice: build/layout/balun_core.gds scripts/merge_fingers.py
 	signoff extract signoff/balun_core.toml balun_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/balun_core.spice $@

@@ -19,6 +19,7 @@ import balun_model as bm  # noqa: E402
 import bench  # noqa: E402
 
 SEED = 20261226
+PLANTED_MV = (4.60, -4.60, 8.05)   # offset_p12, offset_m12, overrun
 A0, A_LO = 0.088, 0.060
 
 
@@ -126,6 +127,13 @@ def main():
     d = bm.draws(trim, chain, drive, a.draws, SEED, sigma_bal, sigma_raw, sigma_resid,
                  sigma_gain, deton)
     nominal = bm.calibrate(trim, chain, drive, deton)
+    # the review cases' offsets at the comparator's pins (doc/review-cases.md): the two searches'
+    # ends and the curvature of their mean (R16), and both searches clipped (R15)
+    planted = []
+    for mv in PLANTED_MV:
+        chain.cmp_v = mv * 1e-3
+        planted.append((mv, bm.calibrate(trim, chain, drive, deton)))
+    chain.cmp_v = 0.0
 
     os.makedirs(a.out, exist_ok=True)
     png = os.path.join(a.out, "model_draws.png")
@@ -175,7 +183,13 @@ def main():
         "",
         "![calibrated imbalance, model draws and transistor samples](model_draws.png)",
         "",
-    ]
+        "Offsets planted at the comparator's pins, as the review cases of `doc/review-cases.md` "
+        "plant them, no other mismatch:",
+        "",
+        "| offset at the pins (mV) | search A | search B | code | HALF | imbalance (dB) |",
+        "|---|---|---|---|---|---|",
+    ] + [f"| {mv:+.2f} | {r['code_a']} | {r['code_b']} | {r['code']} | {r['half']} | "
+         f"{r['imbalance_db']:+.4f} |" for mv, r in planted] + [""]
     with open(os.path.join(a.out, "model.md"), "w") as f:
         f.write("\n".join(lines))
     print(f"model.md: {len(d)} draws, sigma {np.std(d, ddof=1):.4f} dB, max |x| "

@@ -1,8 +1,6 @@
 #!/usr/bin/env bash
-# Logic bench: the self-checking bench and the reset test of rtl/balun_cal.sv in Icarus.
-# Starts in the project root and works in $SIGNOFF_DIR (build/logic by hand). Prints
-# failures = N and reset_unknowns = N; exits non-zero when a tool is missing, a compile fails,
-# a simulation stops before its end marker, or a figure is missing.
+# Logic bench: the self-checking bench and reset test of rtl/balun_cal.sv in Icarus, in
+# $SIGNOFF_DIR (build/logic by hand); prints failures and reset_unknowns.
 set -u
 root=$(pwd)
 out=${SIGNOFF_DIR:-build/logic}

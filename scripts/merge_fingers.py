@@ -72,7 +72,7 @@ def merge(text):
     out = {}
     for i, key in order:
         fingers = groups[key]
-        _, name, d0, s0, p0 = fingers[0]
+        _, name, d0, s0, _ = fingers[0]
         model, l, w, g, b, _ = key
         tot = dict.fromkeys(AREA, 0.0)
         for _, _, d, s, p in fingers:
@@ -101,8 +101,9 @@ def main():
         sys.exit(__doc__)
     with open(sys.argv[1]) as f:
         text = f.read()
-    if ".subckt" not in text.lower() or ".ends" not in text.lower():
-        sys.exit(f"merge_fingers: {sys.argv[1]} holds no subcircuit")
+    heads = [ln for ln in text.lower().splitlines() if ln.startswith(".subckt")]
+    if len(heads) != 1 or ".ends" not in text.lower():
+        sys.exit(f"merge_fingers: {sys.argv[1]} holds {len(heads)} subcircuits, not one")
     merged, before, after = merge(text)
     if before == 0:
         sys.exit(f"merge_fingers: no transistor in {sys.argv[1]}")

@@ -188,7 +188,7 @@ The whole-IP benches took most of it on Magic's netlist of the core, which write
 transistor (331 against 35 drawn devices); they now simulate the same netlist with each device's
 fingers merged into one instance with m = n (`scripts/merge_fingers.py`, run by `make layout`),
 which gave every `trim` figure to its last digit at tt and ss_hot and the same `cal` figures at tt,
-in 181 s against 500 s. Longer steps did not help (`cal` at tt: 500 s at 23 ps, 589 s at 35 ps, 609
+in 181 s against 500 s (`signoff sim` runs on the tree at 8010c42, outside CI). Longer steps did not help (`cal` at tt: 500 s at 23 ps, 589 s at 35 ps, 609
 s at 47 ps), and 23 ps stays within 0.014 dB and 0.15° of 7 ps at tt (`doc/design-notes.md`). No
 sample, corner or row was removed; the model, logic and flow benches were added.
 

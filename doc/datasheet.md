@@ -218,7 +218,10 @@ them; on the equations' own map it ends on the same code with an error of 0.039 
 over 10000 seeded mismatch draws (`make model-records`, `doc/model.md`): σ 0.053 dB, largest
 0.152 dB, none over 1 dB, beside the transistors' 16 samples of the CI run (σ 0.055 dB, largest
 0.112 dB), from which the record takes its spreads with the trim's balance spread of `make
-trim-mismatch`.
+trim-mismatch`. With the review cases' offsets planted at the comparator's pins (±4.60 mV, +8.05
+mV) the model's searches end on 0 and 28, 28 and 0, and 0 and 31: 14 + HALF (−0.093 dB) and 16
+(+0.057 dB), where the transistors' test copies ended on 15 or 14 + HALF (−0.047, −0.097 dB) and
+16 (+0.052 dB) (`doc/model.md`, `doc/review-cases.md`).
 
 ## Logic
 

@@ -286,9 +286,28 @@ added by hand had given (1.27 %). The figure is now printed in CI (stretch row
 wiring to the resistor heads, 0.59 fF each, on ~1.3 fF of junction; Re(Y) of an off branch goes as
 the square of that capacitance. Not yet attempted.
 
+**The model's phase sat 1.3° off the transistors'.** The first nodal form (gm, gmb, gds, Cgs,
+Cgd and the outputs' loads from the admittance at each output) matched the `.ac` gains within
+0.03 dB but read 174.2 to 174.4° against 175.5° (`model` bench, `signoff sim` at tt and ss_hot, on
+the first merged netlist). Cause: M1's transcapacitance (the drain's share of the channel charge
+follows the source and bulk voltages, 34 to 41 fF), which two capacitors for Cgs and Cgd cannot
+carry, −1.6° at tt; and the extracted couplings G–OUTN, G–OUTP and OUTP–OUTN, which the loads
+counted only to ground, 0.3°. Leaving each term out of a scratch solve of the replica's full
+admittance matrix showed its share. Fix: both in the nodal equations, the transcapacitance from a
+fourth, source-driven replica and the couplings from the in-place admittances minus the
+replica's; CI on da63d89: −0.0003 and +0.0006 dB, −0.001° (rows `model_gain_p_match`,
+`model_gain_n_match`, `model_phase_match`).
+
+**The logic bench's unknown checks misread.** Icarus 13 returned `$isunknown` true on known
+concatenations wider than 32 bits, so a first version of the reset test reported known outputs as unknown.
+Fix: a reduction XOR compared with 1'bx, in the bench, the reset test and the behavioural balun.
+
 ## ngspice practice in the benches
 
 - Windows of a transient are cut by index vectors computed first and read through `$&`
   (see `benches/cal.sp`), and copied into a new plot (as `{$tranplot}.name`) with their own
   scale before `wrdata`, so that each file holds only its window on its own time axis.
 - `signoff sim … cal` also runs the 16 mismatch samples; `--samples 0` while designing.
+- Decks run by hand outside signoff need its `.spiceinit` (`ngbehavior=hsa`): without it the model
+  bench's core deck settled at 6.8 mA in place of 5.0 mA at tt (V(G) 1.306 V against 1.159 V),
+  and an nfet of w = 110 nf = 22 took the kit's wide bin (44 % more current at one bias).

@@ -21,3 +21,11 @@ Each draw moves the tt trim map by a balance error, gives the detector pair and 
 The model without mismatch ends on code 15 with HALF 1 (0.0067 dB, small signal). All figures in dB.
 
 ![calibrated imbalance, model draws and transistor samples](model_draws.png)
+
+Offsets planted at the comparator's pins, as the review cases of `doc/review-cases.md` plant them, no other mismatch:
+
+| offset at the pins (mV) | search A | search B | code | HALF | imbalance (dB) |
+|---|---|---|---|---|---|
+| +4.60 | 0 | 28 | 14 | 1 | -0.0925 |
+| -4.60 | 28 | 0 | 14 | 1 | -0.0925 |
+| +8.05 | 0 | 31 | 16 | 0 | +0.0574 |
