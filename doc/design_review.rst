@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Every finding of the plan's review (R1 to R11 from the first reading, R12 to R17 from the second,
-after the first cut was measured) and the two cases of the second reading of the plan (C1, C2):
+after the first cut was measured), the two cases of the second reading of the plan (C1, C2) and
+one of the datasheet's reading (C3):
 the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its result. ``CI`` is the ``.ci/run`` named in the README (``signoff run`` of both
 configurations); ``sim`` is ``signoff sim signoff/balun.toml BENCH`` at the corner named; the
@@ -170,3 +171,9 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - ``det_turnon`` from off; ``wake`` judges a second calibration after a one-clock RSTN pulse
      - ``det``, ``wake`` at four corners, CI
      - ``det_turnon`` 111 to 222 ns (≤ 400); ``wake`` −0.026 to +0.058 dB in 1.885 µs at every corner: met
+   * - C3
+     - the figures' load, supply and noise temperature unnamed
+     - low
+     - named in the datasheet
+     - ``trim`` copies and ``noise``, outside CI, 8486d53
+     - gates at VDD behind 20 pF: span 2.9997 dB at ss_hot; 1 nH at each supply pin: no code balances at tt

@@ -21,6 +21,34 @@ whose table the README copies.
 | RSTN | in | low: reset (code 16, detectors on); rising: starts a calibration (a wake) |
 | DONE | out | high when the calibration has ended; the detectors and comparator are then off |
 
+## Load and supply
+
+**Load.** Every RF figure is for this load on each output: its detector and two 10 × 0.15 µm
+nfet_01v8 mixer switch gates behind a 1 pF MIM, biased at VDD/2 through 20 kΩ
+(`benches/loads.spice`), and 15 fF of estimated route. The gates' bias moves the trim's span, which
+at ss_hot is 3.0042 dB with this load, 0.004 dB above its limit. Copies of `trim` outside CI
+(8486d53, ss_hot, core extracted, detector pair off) gave 3.0010 dB with the gates at VDD behind
+the same 1 pF, 2.9997 dB with the gates at VDD behind 20 pF, under the 3 dB limit, and 3.0148 dB
+with them at 0 V behind 20 pF; the balance stayed at code 18, the gains within 0.004 dB and the
+phase at 175.01°.
+
+**Supply.** Every figure is for ideal supplies at the pins, with RFIN's source and the mixer
+returned to the same VSS. The core's 2.4 GHz current returns through VDD and VSS and the IP has no
+decoupling of its own, so an impedance at either pin adds to R1 or R2. Copies of `trim` outside CI
+(8486d53, tt, core extracted; the IP behind the inductors, the source and the mixer loads on the
+ideal ground), against code 15 and 175.7° with ideal supplies:
+
+| at the pins | balance | phase |
+|---|---|---|
+| 1 nH in VDD and in VSS, nothing beside the IP | none: +0.25 to +1.87 dB over the 32 codes | 168.6° at code 16 |
+| the same with 100 pF from VDD to VSS beside the IP | code 10 | 176.3° |
+| 1 nH in VDD with 100 pF to VSS, VSS ideal | code 16 | 174.8° |
+| 1 nH in VSS, VDD ideal, nothing beside the IP | code 17 | 150.9° |
+
+So VDD needs decoupling to VSS beside the IP, and VSS a low-inductance return shared with the
+source and the mixer: 1 nH there, even with 100 pF beside the IP, moved the balance to code 10,
+outside the 16 ± 4 that the calibration's error bound assumes (Operation).
+
 ## Operation
 
 **Reset.** While RSTN is low the logic holds code 16 with HALF off, SWAP low, DET_EN high (the
@@ -58,7 +86,9 @@ simulated row of this configuration). Rows that miss stand in `signoff/pending` 
 figures: the trim's largest step, 0.1017 dB at ff_hot (0.1025 dB at ff and −40 °C), against 0.1
 dB. Stretch rows gate nothing; one of them, the off trim array in place in the extracted core,
 reads 1.41 % at ss_hot with R2M's and M1's share, about 1.1 % for the drawn array alone against
-the 1 % that the schematic array meets (`trim_off_branch_drawn` in `signoff/pending`).
+the 1 % that the schematic array meets (`trim_off_branch_drawn` in `signoff/pending`). Every RF
+row is for the load and the ideal supplies of *Load and supply*; the stretch noise figure takes the
+source's noise at the corner's temperature, not at 290 K (its paragraph under *Blocks*).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -173,8 +203,14 @@ same spread, other draws): on Magic's netlist the same seeds gave −0.052 to +0
 8010c42).
 
 Noise figure from 50 Ω, estimated from `.noise` of the RF path at code 16 with HALF off and the
-detector pair powered down (ngspice has no periodic noise analysis), compression at 150 mV peak
-and 2nd harmonic: see the README's table (`noise`, `lin`).
+detector pair powered down (ngspice has no periodic noise analysis): see the README's table
+(`noise`). It takes the source's noise at the simulation's temperature, not at the standard 290 K,
+so at 85 °C it reads below the standard figure and at −40 °C above it. Referred to 290 K,
+`F290 = 1 + (F_T - 1)*T/290` with F_T the factor as printed and T the corner's in kelvin, on the
+same `.noise` densities (`signoff sim signoff/balun.toml noise` on 8486d53, outside CI, core
+extracted), it is 4.34 dB at tt (4.25 as printed), 4.07 at ss_cold (4.67), 5.48 at ss_hot (4.84)
+and 4.59 at ff_hot (4.01); the 12 dB stretch limit holds either way.
+Compression at 150 mV peak and 2nd harmonic: see the README's table (`lin`).
 
 The core current follows the constant-gm reference, which holds gm (and so the gains) over
 corners and lets the current move: 2.9 to 6.5 mA at the reset code, against the 4.5 to 5.5 mA
@@ -211,7 +247,7 @@ transient, the detector pair's law from a short run, and `.noise`.
 | phase at 2.4 GHz, nodal form | 175.50° | 175.51° | row `model_phase_match` |
 | trim span, paper's forms on R2(code) | 3.023 dB | 3.085 dB | |
 | calibrated imbalance | +0.0068 dB (15 + HALF) | +0.0020 dB (15 + HALF, `cal`-like run) | row `model_agreement`: +0.0048 dB |
-| noise figure from 50 Ω | 3.15 dB (equations) | 4.25 dB (`.noise`) | both estimates; ngspice has no periodic noise analysis |
+| noise figure from 50 Ω | 3.15 dB (equations) | 4.25 dB (`.noise`) | both estimates with the source at 27 °C; ngspice has no periodic noise analysis |
 
 The model's calibrated imbalance runs the two searches on the `.ac` trim map as the logic runs
 them; on the equations' own map it ends on the same code with an error of 0.039 dB. The record
