@@ -172,8 +172,8 @@ and ``doc/review-cases.md``. In every whole-IP bench and in ``trim`` the core is
      - ``det``, ``wake`` at four corners, CI
      - ``det_turnon`` 111 to 222 ns (≤ 400); ``wake`` −0.026 to +0.058 dB in 1.885 µs at every corner: met
    * - C3
-     - the figures' load, supply and noise temperature unnamed
+     - load, supply and noise temperature unnamed
      - low
      - named in the datasheet
-     - ``trim`` copies and ``noise``, outside CI, 8486d53
-     - gates at VDD behind 20 pF: span 2.9997 dB at ss_hot; 1 nH at each supply pin: no code balances at tt
+     - ``trim`` copies, ``noise``, 8486d53
+     - extracted core: span 2.9997 dB, gates at VDD (ss_hot); no code balances, 1 nH per supply pin (tt); NF 5.48 dB at 290 K (ss_hot)

@@ -43,10 +43,10 @@ estimated wire loads), kit models, ngspice 45, the logic co-simulated. The `mode
 **model** (`model/balun_model.py`) with the transistors of the same bench. signoff writes "on the
 schematic" in its status column for every simulated row of this configuration. Rows marked missed
 stand in `signoff/pending` with their reasons; stretch rows gate nothing. The verdict of that run
-is SIGNOFF OPEN for both configurations, which is not a sign-off. Every RF figure is for the mixer
-load and the ideal supplies that the datasheet names (`doc/datasheet.md`, *Load and supply*); the
-noise figure takes the source's noise at the corner's temperature, not at 290 K (the datasheet's
-noise paragraph).
+is SIGNOFF OPEN for both configurations, which is not a sign-off. Every figure of the RF path is
+for the mixer load and the ideal supplies that the datasheet names (`doc/datasheet.md`, *Load and
+supply*); the noise figure takes the source's noise at the corner's temperature, not at 290 K (the
+datasheet's noise paragraph).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|

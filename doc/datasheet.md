@@ -23,14 +23,14 @@ whose table the README copies.
 
 ## Load and supply
 
-**Load.** Every RF figure is for this load on each output: its detector and two 10 × 0.15 µm
-nfet_01v8 mixer switch gates behind a 1 pF MIM, biased at VDD/2 through 20 kΩ
-(`benches/loads.spice`), and 15 fF of estimated route. The gates' bias moves the trim's span, which
-at ss_hot is 3.0042 dB with this load, 0.004 dB above its limit. Copies of `trim` outside CI
-(8486d53, ss_hot, core extracted, detector pair off) gave 3.0010 dB with the gates at VDD behind
-the same 1 pF, 2.9997 dB with the gates at VDD behind 20 pF, under the 3 dB limit, and 3.0148 dB
-with them at 0 V behind 20 pF; the balance stayed at code 18, the gains within 0.004 dB and the
-phase at 175.01°.
+**Load.** Every figure of the RF path (the benches with the core) is for this load on each output:
+its detector and two 10 × 0.15 µm nfet_01v8 mixer switch gates behind a 1 pF MIM, biased at VDD/2
+through 20 kΩ (`benches/loads.spice`), and 15 fF of estimated route. The gates' bias moves the
+trim's span, which at ss_hot is 3.0042 dB with this load, 0.004 dB above its limit. Copies of
+`trim` outside CI (8486d53, ss_hot, core extracted, detector pair off) gave 3.0010 dB with the
+gates at VDD behind the same 1 pF, 2.9997 dB with the gates at VDD behind 20 pF, under the 3 dB
+limit, and 3.0148 dB with them at 0 V behind 20 pF; the balance stayed at code 18, the gains within
+0.004 dB and the phase at 175.01°.
 
 **Supply.** Every figure is for ideal supplies at the pins, with RFIN's source and the mixer
 returned to the same VSS. The core's 2.4 GHz current returns through VDD and VSS and the IP has no
@@ -46,8 +46,9 @@ ideal ground), against code 15 and 175.7° with ideal supplies:
 | 1 nH in VSS, VDD ideal, nothing beside the IP | code 17 | 150.9° |
 
 So VDD needs decoupling to VSS beside the IP, and VSS a low-inductance return shared with the
-source and the mixer: 1 nH there, even with 100 pF beside the IP, moved the balance to code 10,
-outside the 16 ± 4 that the calibration's error bound assumes (Operation).
+source and the mixer: with 1 nH in both pins and 100 pF beside the IP the balance moved to code 10,
+outside the 16 ± 4 that the calibration's error bound assumes (Operation), where 1 nH in VDD alone
+with the same 100 pF left it at code 16. No run had 1 nH in VSS alone with 100 pF.
 
 ## Operation
 
@@ -86,9 +87,10 @@ simulated row of this configuration). Rows that miss stand in `signoff/pending` 
 figures: the trim's largest step, 0.1017 dB at ff_hot (0.1025 dB at ff and −40 °C), against 0.1
 dB. Stretch rows gate nothing; one of them, the off trim array in place in the extracted core,
 reads 1.41 % at ss_hot with R2M's and M1's share, about 1.1 % for the drawn array alone against
-the 1 % that the schematic array meets (`trim_off_branch_drawn` in `signoff/pending`). Every RF
-row is for the load and the ideal supplies of *Load and supply*; the stretch noise figure takes the
-source's noise at the corner's temperature, not at 290 K (its paragraph under *Blocks*).
+the 1 % that the schematic array meets (`trim_off_branch_drawn` in `signoff/pending`). Every row
+of the RF path is for the load and the ideal supplies of *Load and supply*; the stretch noise
+figure takes the source's noise at the corner's temperature, not at 290 K (its paragraph under
+*Blocks*).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
