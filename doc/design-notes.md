@@ -268,6 +268,14 @@ outside CI): 7 ps took 1368 s and gave imbalance 0.0093 dB, before trim 0.0606 d
 and −5.020 dB, phase 175.50°; 23 ps took 500 s and gave 0.0020, 0.053, −5.036, −5.034, 175.35°,
 the same codes (15 + HALF): within 0.014 dB and 0.15°. Only tt was compared.
 
+**The model bench timed out in CI.** `.ci/run` on a clean clone of 057d244 (a change of documents
+alone) ended SIGNOFF FAIL: the `model` bench, which runs one whole calibration as `cal` does, had
+not finished after its 10 minutes, so its four rows gave no value. Every run of that sign-off was
+about 1.8 times slower than on da63d89 (18,940 CPU-seconds against 10,491, `scripts/ci_times.py`),
+and `cal` at tt alone took 444 s (`signoff sim`, nothing else running) against 183 s with eight
+runs at once on da63d89; the cause on the machine was not found. Fix: the model bench has `cal`'s
+budget, 30 minutes.
+
 **The layout fault stopped in its build.** With `make layout` also extracting the core for the
 merged netlist, the planted `layout_mm_gate_via` never reached sign-off's LVS: `signoff extract`
 matched the faulty layout first and refused it, and a failed build is no catch (CI on a clean
